@@ -1,0 +1,94 @@
+# =============================================================================
+# Makefile  ALFRIC build and test targets
+# =============================================================================
+
+PYTHON   ?= python3
+NGSPICE  ?= ngspice
+IVERILOG ?= iverilog
+VVP      ?= vvp
+
+BUILD    := build
+RTL      := rtl/alfric_seq.sv
+COSIM    := $(BUILD)/cosim/alfric_cosim.so
+
+.PHONY: all convert cosim logic-test reset-test reset-check test-unit signoff test clean
+
+all: convert
+
+# -----------------------------------------------------------------------------
+# One DC input on transistors at tt
+# -----------------------------------------------------------------------------
+
+VIN ?= 0.9
+
+convert: $(COSIM)
+	$(PYTHON) tools/convert.py $(VIN)
+
+# -----------------------------------------------------------------------------
+# What CI runs
+# -----------------------------------------------------------------------------
+
+# signoff's verdict decides the exit status; the open items are printed after it.
+test: $(COSIM) logic-test reset-test test-unit
+	status=0; signoff run signoff/alfric.toml || status=$$?; \
+	echo; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# -----------------------------------------------------------------------------
+# Sequencer for d_cosim
+# -----------------------------------------------------------------------------
+
+cosim: $(COSIM)
+
+# Verilator builds the sequencer and its d_cosim interface (the shim) into
+# static libraries with position-independent code, which are then linked into
+# the shared library that d_cosim loads. ngspice's own shim, which vlnggen
+# builds in, shares its record of driven outputs between instances and does
+# not make up for d_cosim's unset one (design notes, section 2).
+NGSPICE_INCLUDE ?= $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/src
+VERILATOR ?= verilator
+CXX       ?= g++
+
+$(COSIM): $(RTL) rtl/alfric_cosim.sv rtl/alfric_cosim_shim.cpp
+	test -f $(NGSPICE_INCLUDE)/ngspice/cosim.h \
+	    || { echo "ngspice's cosim.h not found under $(NGSPICE_INCLUDE)"; exit 1; }
+	rm -rf $(BUILD)/cosim
+	mkdir -p $(BUILD)/cosim
+	$(VERILATOR) --cc --build -j 2 --Mdir $(BUILD)/cosim/obj \
+	    --prefix Valfric_cosim --top-module alfric_cosim --x-initial 0 \
+	    -CFLAGS -fPIC -CFLAGS -I$(abspath $(NGSPICE_INCLUDE)) \
+	    $(abspath $^) > $(BUILD)/cosim/verilator.log 2>&1 \
+	    || { cat $(BUILD)/cosim/verilator.log; exit 1; }
+	$(CXX) -shared -o $@ \
+	    -Wl,--whole-archive $(BUILD)/cosim/obj/libValfric_cosim.a -Wl,--no-whole-archive \
+	    $(BUILD)/cosim/obj/libverilated.a -pthread -latomic
+
+# -----------------------------------------------------------------------------
+# Sequencer testbench in Icarus
+# -----------------------------------------------------------------------------
+
+logic-test: $(RTL) rtl/tb/alfric_seq_tb.sv
+	mkdir -p $(BUILD)/rtl
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(BUILD)/rtl/alfric_seq_tb $^
+	$(VVP) -n $(BUILD)/rtl/alfric_seq_tb
+
+reset-test: $(RTL) rtl/tb/alfric_reset_tb.sv
+	mkdir -p $(BUILD)/rtl
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(BUILD)/rtl/alfric_reset_tb $^
+	$(VVP) -n $(BUILD)/rtl/alfric_reset_tb
+
+# -----------------------------------------------------------------------------
+# Reset and over-range on transistors at tt, about 5 minutes
+# -----------------------------------------------------------------------------
+
+reset-check: $(COSIM)
+	$(PYTHON) tools/reset_check.py $(BUILD)/reset_check
+
+# -----------------------------------------------------------------------------
+# Product Python code
+# -----------------------------------------------------------------------------
+
+test-unit:
+	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+clean:
+	rm -rf $(BUILD)/cosim $(BUILD)/rtl $(BUILD)/reset_check

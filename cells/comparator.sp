@@ -1,0 +1,88 @@
+* ==========================================================================
+* comparator.sp  StrongARM comparator with NOR SR latch
+* ==========================================================================
+
+.subckt comparator vdd vss inp inn clk q qb
+
+* ---------------------------------------------------------------- strobe gating
+* With the tail and the reset PMOS on one gate, both conduct while the strobe
+* falls through mid-rail, and a latched decision flipped at vout = 1.26 V.
+* The tail gate tg = clk AND delayed clk turns off two gate delays after the
+* strobe falls, the reset gate rg = clk OR delayed clk releases four delays
+* later, so the reset never meets a conducting tail. Long L sets the delay.
+XMd1p   d1    clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMd1n   d1    clk   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMd2p   d2    d1    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMd2n   d2    d1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMd3p   d3    d2    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMd3n   d3    d2    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMd4p   d4    d3    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMd4n   d4    d3    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMd5p   d5    d4    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMd5n   d5    d4    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* tail gate: NOR of clk inverted and delayed clk inverted
+XMtg1p  tgs   d1    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMtg2p  tg    d5    tgs   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMtg1n  tg    d1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMtg2n  tg    d5    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* reset gate: NOR of clk and delayed clk, inverted
+XMrn1p  rns   clk   vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMrn2p  rn    d4    rns   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMrn1n  rn    clk   vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMrn2n  rn    d4    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMrgp   rg    rn    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMrgn   rg    rn    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* ---------------------------------------------------------------- tail
+* Long tail limits the peak current and the kickback, still 2.7 ns at 1 mV at ss_cold
+XMtail  tail  tg    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ---------------------------------------------------------------- input pair
+* LVT keeps headroom at the 0.675 V common mode at ss_cold, L = 0.3 halves the offset of minimum length
+XMina   da    inp   tail  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.3  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XMinb   db    inn   tail  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.3  ad=1.16  as=1.16  pd=8.58  ps=8.58
+
+* ---------------------------------------------------------------- regenerative latch
+* Small cross-coupled pair: little load on da and db, which keeps the kickback down
+XMna    oa    ob    da    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMnb    ob    oa    db    vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMpa    oa    ob    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMpb    ob    oa    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ---------------------------------------------------------------- reset
+* Internal nodes are precharged too, so no charge is left from the last decision
+XMroa   oa    rg    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMrob   ob    rg    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMrda   da    rg    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMrdb   db    rg    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* ---------------------------------------------------------------- output inverters
+* The inverters give oa and ob equal loads whatever the latch holds. Fed straight
+* into the SR gates, the state-dependent gate load gave over 10 mV of hysteresis.
+XMia_p  sa    oa    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMia_n  sa    oa    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMib_p  sb    ob    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMib_n  sb    ob    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* ---------------------------------------------------------------- SR latch
+* sa rises when inp wins and sets q. Both are low during reset, so the latch holds.
+* Series PMOS at twice the width of the single pull-down
+XMqp1   qps   sb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMqp2   q     qb    qps   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMqn1   q     sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMqn2   q     qb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+XMbp1   qbps  sa    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMbp2   qb    q     qbps  vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMbn1   qb    sa    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMbn2   qb    q     vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
+* ---------------------------------------------------------------- wiring
+Cwoa    oa    vss   2f    $ latch node routing
+Cwob    ob    vss   2f    $ latch node routing
+Cwq     q     vss   5f    $ output routing to the sub-DAC
+Cwqb    qb    vss   5f    $ output routing to the sub-DAC
+
+.ends comparator

@@ -1,0 +1,71 @@
+* ============================================================================
+* mdac_core.sp  three-capacitor MDAC core with op-amp and trim
+* ============================================================================
+*
+* Every feedback and load connection is on vfb and only the op-amp output stage
+* is on out, so a probe between the two opens every loop of the core.
+*
+.subckt mdac_core vdd vss vin vcm vcmf out vfb c1b c2b vtp vtn ibias ib_trim
++ az az_b smp smp_b fbk fbk_b c1o c1o_b c1v c1v_b c1x c1x_b
++ c2o c2o_b c2v c2v_b c2x c2x_b
+
+* ---------------------------------------------------------------- amplifier
+Xamp  vdd vss vcmf x out foldp foldn ibias opamp
+Xtrim vdd vss vtp vtn foldp foldn ib_trim trimdac
+
+* ---------------------------------------------------------------- capacitors
+* 250 fF units: 2 fF/um2 on (w + 0.15 um) x (l + 0.15 um), top plate (c0) on
+* the summing side because it carries the smaller parasitic
+Xcf0 x   cfb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcf1 x   cfb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcf2 x   cfb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xcf3 x   cfb sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xc10 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xc11 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xc12 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xc13 c1t c1b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xc20 c2t c2b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xc21 c2t c2b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xc22 c2t c2b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+Xc23 c2t c2b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* ---------------------------------------------------------------- summing-node switches
+* LVT on both sides: at ss_cold (1.62 V, -40 C) a standard pair is near 100 kOhm
+* at 0.8 V. 2/4 um LVT is 6 kOhm there, small because its charge lands on Cf.
+Xazn  x   az   vfb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xazp  x   az_b vfb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc1xn c1t c1x  x   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc1xp c1t c1x_b x  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc2xn c2t c2x  x   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc2xp c2t c2x_b x  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------- top-plate return
+Xc1vn c1t c1v  vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc1vp c1t c1v_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc2vn c2t c2v  vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xc2vp c2t c2v_b vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ---------------------------------------------------------------- bottom-plate switches
+* 4/8 um LVT pairs: 2.5 kOhm at worst over 0.3 to 1.3 V at ss_cold, so 1 pF
+* tracks in a few ns; a standard pair reaches 800 kOhm at 1.05 V there
+Xsfn  cfb smp  vin vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsfp  cfb smp_b vin vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xs1n  c1b smp  vin vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xs1p  c1b smp_b vin vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xfbn  cfb fbk  vfb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfbp  cfb fbk_b vfb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xc1on c1b c1o  vfb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc1op c1b c1o_b vfb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xc2on c2b c2o  vfb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xc2op c2b c2o_b vfb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ---------------------------------------------------------------- estimated wires
+Cwx   x   vss 15f
+Cwc1t c1t vss 5f
+Cwc2t c2t vss 5f
+Cwcf  cfb vss 20f
+Cwc1b c1b vss 20f
+Cwc2b c2b vss 20f
+Cwout out vss 20f
+Cwfb  vfb vss 40f
+.ends mdac_core

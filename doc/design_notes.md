@@ -1,0 +1,40 @@
+<!-- ======================================================================= -->
+<!-- design_notes.md  Design failures met, with cause and fix                -->
+<!-- ======================================================================= -->
+
+# ALFRIC design notes
+
+## 1 Circuits
+
+Each entry below is a failure that a simulation showed, its cause and the fix that went in.
+
+1. **Comparator hysteresis.** The first StrongARM comparator fed its regeneration nodes straight into the SR latch gates and showed over 10 mV of hysteresis. The gate load on each node depended on the state that the latch held. Static inverters now buffer both regeneration nodes, so they see equal loads whatever the latch holds, and a NOR SR latch follows them.
+2. **Kickback on the thresholds.** Each comparator sees vout on one input and a ladder tap on the other, and the StrongARM's kickback moved the high-impedance tap. The thresholds are decoupled with about 2 pF each, which settles the tap in 22 ns.
+3. **Sub-DAC too slow at mid-rail.** A transmission gate passing Vcm (0.8 V) at 1.62 V has both devices near threshold, and the bottom plate of C1 or C2 did not reach the reference within the amplify phase. Each reference level now has its own switch with LVT devices, sized for the mid-rail level.
+4. **Trim step tied to the replica's offset.** With the replica driven by a fixed 10 mV, its own offset scales every trim step (about 10% a millivolt), and equal unit currents give unequal offset steps as the input pair unbalances. The trim bits now select the replica's input voltage, vtp - vtn = (2c + 1) x 3.125 mV, from taps of the reference ladder through a 32:1 transmission-gate tree, and the replica drives the folding branches through fixed 1:4 mirrors. The replica's offset becomes a constant that the trim removes, and its curvature follows the input pair's.
+5. **Clock forwarded from the sequencer.** A phase clock forwarded by the logic arrived after the phase selects and raced them in clockgen. The clock generator takes the clock from the pin's buffer instead, and the d_cosim model has 5 ns of delay, which places the select changes inside the non-overlap gap.
+6. **Comparator strobe race.** At an input of 1.26 V the high comparator decided correctly and then flipped as the strobe fell, which gave code 151 for an input that should give 245 (dc bench at tt). The tail switch and the reset PMOS shared the strobe, so for a moment both conducted with the regeneration nodes at mid-rail. An internal delay chain now gates the tail with the strobe AND its delayed copy and the reset with the strobe OR its delayed copy, so the tail is off before reset starts and reset ends before the tail turns on.
+7. **Start-up pull-up stops ngspice at ss_cold.** A single 0.42 x 20 um PMOS as the bias start-up pull-up falls in a kit bin whose pclm is negative at ss and -40 C; ngspice stops with a fatal parameter error and every bench that holds the bias fails there. Two 0.42 x 10 um devices in series now stand for it.
+8. **MDAC switches open at ss_cold.** At 1.62 V and -40 C the settle bench's residue crept by tens of millivolts a microsecond and the doubling error reached 78% (sign-off run on the committed design). A standard transmission gate passing 0.8 V there measures 83 kOhm, and 780 kOhm at 1.05 V, since both devices sit at threshold. The MDAC core's switches are now LVT on both sides, 2/4 um at the summing node (6 kOhm) and 4/8 um on the bottom plates (2.5 kOhm at worst); settling at ss_cold went to 393 ns.
+9. **Sub-DAC charge on the summing node.** The doubling error through C2 was 0.94% at tt while that through C1 was 0.007% (mdac bench, 2 samples). At the end of each amplify phase the sub-DAC switch opened the bottom plate of the transferring capacitor with the normal enable, while its top plate stayed on the summing node until the next phase select arrived 5 ns later. The sub-DAC switch's channel charge moved that bottom plate by about 50 mV and the residue held on Cf took a share of it. C1's and C2's summing-node switches now open with the early enable as their amplify phase ends, before the bottom plate is let go, and C2's closes with the early enable in B. The C2 doubling error went to 0.027 to 0.042% at tt, ss_cold and ff_hot (mdac bench, 2 samples each).
+10. **Trim step over mismatch samples.** With the ladder-driven replica the nominal step is 0.786 LSB, but over 4 mismatch samples at tt the largest step was 0.817 to 0.880 LSB against 0.8 (project row trim_step_mismatch, sign-off runs of commits f3ec34b and 927e7de). Printing each step against its ladder level step showed three causes. The two tails had separate references and small units, so their currents differed by a few percent and so did the two pairs' curves. A mismatch current between the two folding sources must be carried by the two pairs, which then sit at different points of their curves: in the nominal trimdac bench at tt a planted 0.5 uA at one folding node tilted the step from 0.971 to 1.027 times its level step across the codes (1 uA: 0.944 to 1.056). The fine ladder units spread the level steps by about +-1.6%. Two further attempts were measured and not taken in. Tail units 8/4 on the op-amp's reference diode for both tails, folding sources at W/L 32 and l=2, and fine ladder units of four unit resistors each gave 0.798 to 0.809 LSB over the 4 samples, but the larger tail devices lowered the phase margin at ss_cold from 66.9 to 63.4 deg and slowed settling there from 393 to 535 ns (loop and settle benches). With 4/2 tail units the phase margin (66.0 deg) and settling (386 ns) came back, but the step was 0.803 to 0.815 LSB and the range fell to 11.96 LSB at one sample. The committed design is unchanged and the row stays open in signoff/pending.
+11. **Op-amp reference kicked after an input below VRL.** In `make reset-check` the conversion after an input of 0.1 V gives the clean code 216, but its offset read from the digits and last residue is 0.085 LSB above that of the clean conversion of the same input. Scratch runs at tt with the reset check's deck and stimulus traced it. The offset of that input moved by at most 0.005 LSB after inputs of codes 5, 40 and 251, by -0.021 LSB after an input above VRH and by +0.085 LSB after each of two inputs below VRL. Below VRL the residue leaves the op-amp's range and, against a clean conversion, the summing node ends 280 mV and the input pair's tail 190 mV higher. When cycle 0 of the next conversion pulls them back, vcmf, the op-amp's + input behind the 1.5 us vcm filter, is knocked 1.1 mV low (most likely through the gate capacitance of the + input devices) and recovers with the filter's time constant. Auto-zero stores the offset while vcmf is still 0.2 to 0.4 mV low, and the rest of the recovery shows in the residue. Not fixed yet: a switch that bypasses the filter resistors early in cycle 0, or a shorter filter, are the candidates, each to be weighed against what the filter keeps off the + input. The check stays failing and listed.
+
+## 2 Logic and simulation
+
+1. **Redirection inside .control.** In an ngspice `let` expression, `>` redirects the output to a file. Comparisons in control blocks use `gt` and `lt`.
+2. **Vectors lost after an operating point.** An `op` in a control block starts a new plot, and the transient's vectors are no longer found by name. Benches read each vector before the next analysis, or name its plot.
+3. **Unknown bits in Icarus 13.** `$isunknown` on a concatenation of outputs reported x for known bits. The testbench copies the outputs into one vector first and tests that.
+4. **Seeded random numbers.** `$urandom(seed)` reseeds the generator on every call and returned one value again and again. The testbench keeps its seed in a variable and draws with `$random(seed)`, which updates it.
+5. **vlnggen output name.** `ngspice vlnggen` names its library after the first .v source and wrote `.so` for SystemVerilog sources. The Makefile ran it in its own folder and renamed the result; the library is now built by Verilator directly with the project's own shim (item 10).
+6. **No reset edge at time zero in Verilator.** An asynchronous reset that is low from time zero gives no falling edge, so the registers kept their initial values until the first clock. The sequencer releases rst_n through two flip-flops and holds the sampling phase until the second one is set.
+7. **Trim search end.** A usual successive-approximation search keeps a bit while the read-back is below 128 and ends on the largest code that reads 127, a whole step away from the intended side. The search ends on the lowest trim code that reads 128 or more at the test input, with higher trim codes raising the output code, and a sixth decision checks the neighbour where the fifth one left it.
+8. **Stale netlist in a scratch deck.** A scratch deck included an old copy of the cell netlist after the cell had changed and simulated the old circuit. Decks include the cells through the sign-off command's netlist or by a path inside the project.
+9. **Converter bench without the sequencer library.** In a checkout where `make cosim` had not run, the dc bench failed with "read-back without its valid strobe (bits 'xxxxxxxx')", because ngspice only logged that it could not open the d_cosim library. The converter session now checks for the library before loading the circuit and stops with a message that names it and `make cosim`.
+10. **Outputs of the sequencer lost now and then.** In the sign-off run of one commit, one trim run had a conversion with no valid strobe, and in another a conversion read code 11 where the same conversion earlier in that session had read 127. The sign-off run of the next commit, with the same circuit and logic, did not fail, nor did a lone trim bench at tt in the first run's folder, so the failure was not reproduced. Valgrind on a deck with two transients of a small d_cosim model showed d_cosim branching on memory that it allocates and never sets; its source shows that this memory is its record of the outputs it has driven, with which it compares each output it is given, while the output nodes start at ZERO. When the record happens to hold ONE, a rise to ONE is not driven and the node stays low until the output falls again, so whether a select or valid is lost depends on what the memory held before. This fits both failures; that it caused them is not shown. With a test aid that makes such memory read ONE, the library that ngspice's vlnggen builds lost the first sampling, flip and amplify phases of a conversion. The sequencer's library is now built by Verilator directly with the project's shim (rtl/alfric_cosim_shim.cpp), which reports every output, all ZERO, at its first step, so the record matches the nodes before any output changes; with the same aid it gives the same edges as without it (tests/test_cosim_shim.py). The shim also keeps its record of driven outputs per instance, where ngspice's shim keeps one for all instances in the library.
+
+## 3 Simulation time and method
+
+1. **Conversion time.** One conversion on transistors first took 47 s of CPU time at tt with a 5 ns step limit, about two thirds of it in device evaluation. The step limit was dropped (the clock edges and the logic events set the breakpoints) and the KLU solver was selected. Device bypass halved the evaluation time but changed a residue by 0.3 V and moved the code, so it is not used.
+2. **Comparator latch flipped by the trapezoidal rule.** In `make reset-check` the conversion after an input below VRL gave code 182 for 215: the high comparator's StrongARM latch, settled with its inputs, tail and reset gates static, flipped in one time step about 12 ns into the strobe, and the trapezoidal ringing on its output showed in the waveform. A 2 ns step limit did not help. With Gear integration the same run gives 216, equal to the clean conversion of that input, and clean_low and after_above_vrh read back. The converter sessions now use Gear, which costs about a quarter more CPU time (reset check 476 s against 379 s). In the sign-off run before the change two trim runs at tt ended on a last residue beyond +-0.5 V and two gave trimmed offsets near -2.7 LSB with untrimmed offsets near 0; with Gear the trim bench at tt, ss_cold and ss_hot (4 samples each) gave trimmed offsets of -0.399 to +0.221 LSB.
+3. **Sign-off time-out on a slower machine.** The CI run of commit 6292fa4 on a fresh clone, repeated on a slower machine, took 12325 s and failed only because two of the 32 mdac runs passed the sign-off tool's 30-minute time-out; the other 30 took 20 to 28 minutes (about 7 on the earlier machine), and the dc runs up to 43 of their 60 minutes. Every other figure equalled the earlier run. The time-outs only guard against a hung tool, since each run ends by its own step count, so the sign-off configuration now triples them (patience = 3). The cost of the mdac bench itself is not reduced yet (pending list, CI wall time).
