@@ -156,6 +156,21 @@ def test_low_end_within_half_step():
     assert len(result.decisions) == 7
 
 
+# Transition offsets as the offset_trimmed row counts them: a transition
+# 12.4 LSB low reads high, which is the model's offset of +12.4 LSB.
+@pytest.mark.parametrize("transition_lsb, limit", [(-12.0, None), (-12.4, None), (-12.7, "low")])
+def test_transition_offsets_at_low_end(transition_lsb, limit):
+    converter = ModelConverter(-transition_lsb)
+    result = trim_search(converter, votes=1)
+    assert (result.trim, result.limit) == (TRIM_MIN, limit)
+    assert converter.get_trim() == TRIM_MIN
+    assert [decision.trim for decision in result.decisions][:6] == [0, -8, -12, -14, -15, -16]
+    if limit is None:
+        assert abs(converter.residual_lsb()) <= STEP_LSB / 2
+    else:
+        assert converter.residual_lsb() > STEP_LSB / 2
+
+
 def test_majority_outvotes_one_bad_conversion():
     for offset in (-7.3, 0.2, 5.55):
         clean = trim_search(ModelConverter(offset), votes=1)
