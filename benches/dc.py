@@ -13,12 +13,23 @@ from alfric import ideal, session, trim  # noqa: E402
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
 
-# centres of codes 10, 45, 80, 115, 140, 175, 210 and 245
-CODES = (10, 45, 80, 115, 140, 175, 210, 245)
+# Input positions in LSB above VRL. Code k spans k + 0.25 to k + 1.25, so
+# four inputs sit at code centres and four 0.15 LSB from a transition, on
+# either side of it.
+POSITIONS = (
+    10.75,      # code 10 centre
+    45.75,      # code 45 centre
+    80.40,      # 0.15 above the 79 to 80 transition
+    115.10,     # 0.15 below the 114 to 115 transition
+    140.75,     # code 140 centre
+    175.40,     # 0.15 above the 174 to 175 transition
+    210.10,     # 0.15 below the 209 to 210 transition
+    245.75,     # code 245 centre
+)
 
 
 def inputs():
-    return [ideal.VRL + (code + 0.75) * ideal.LSB for code in CODES]
+    return [ideal.VRL + position * ideal.LSB for position in POSITIONS]
 
 
 def main():

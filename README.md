@@ -43,29 +43,23 @@ The specification places the sub-ADC thresholds at Vcm ± 0.25 V. ALFRIC places 
 
 ## 4 Results
 
-The figures come from the CI run (`bash .ci/run`, which runs `signoff run signoff/alfric.toml` whole) on a fresh clone of commit 927e7de, every block as its schematic (no layout is drawn yet). Worst is the worst value over the corners tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C) and, where the row has them, the fixed-seed mismatch samples.
+The figures below come from the sign-off run inside `bash .ci/run` on a fresh clone of this tree (CI_RUN_NOTE), every block as its schematic, since no layout is drawn yet. Worst is the worst value over the corners tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
 
 | Row | Limit | Worst (schematic) | Where | Status |
 |---|---|---|---|---|
-| doubling_error_c1 | at most 0.07 % | 0.026 % | ss_cold sample 8 of 8 | met |
-| doubling_error_c2 | at most 0.07 % | 0.054 % | ff_hot sample 8 of 8 | met |
-| settling (0.5 V step to 0.1 mV) | at most 600 ns | 500.7 ns | ff_hot | met |
-| loop_stability (phase margin) | at least 60 deg | 66.9 deg | ss_cold | met |
-| offset_trimmed | within +-1.5 LSB | +0.441 LSB (16 runs, -0.399 to +0.441) | ff_hot sample 2 | met |
-| offset_untrimmed (reported) | none | -0.615 to +0.104 LSB over 16 runs | | reported |
-| trim_range | at least 12 LSB | 12.18 LSB | ff_hot | met |
-| trim_step | at most 0.8 LSB | 0.787 LSB | ss_cold | met |
-| trim_range_mismatch (own row) | at least 12 LSB | 12.11 LSB | tt sample 1 of 4 | met |
-| trim_step_mismatch (own row) | at most 0.8 LSB | 0.880 LSB | tt sample 3 of 4 | open |
 | conversion_tt | at most 2 LSB | 1 LSB | tt | met |
 | conversion | at most 2 LSB | 1 LSB at every corner | all corners | met |
 | power | at most 1 mW | 0.332 mW | tt | met |
 | bias_startup | at most 10 us | 0 us | all corners | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | digital | met |
+| doubling_error_c1, doubling_error_c2, settling, loop_stability | see the specification | not measured | | benches not in the sign-off run yet |
+| offset_trimmed, offset_untrimmed, trim_range, trim_step | see the specification | not measured | | benches not in the sign-off run yet |
 | dnl, missing_codes, sndr, model_agreement | see the specification | not measured | | the model is not built |
 | logic_bench, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not measured | | not built |
 
-Every open figure stands in signoff/pending with its reason. In the CI run of commit f3ec34b two of the 16 trim runs had a conversion that went wrong (no valid strobe; a code of 11 near mid-scale), which did not recur in the next CI run. d_cosim's unset record of driven outputs, which can keep a select or valid low, fits both; the sequencer's library now carries a shim that sets that record at its first step (design notes, section 2), and all 16 trim runs of commit 927e7de gave figures. The trim step over mismatch samples is open after three recorded attempts (design notes, section 1). `make reset-check` (reset and over-range on transistors at tt, one transient of 93 us, 476 s of CPU) passes 10 of 11 checks with Gear integration: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversion after the input above VRH. The conversion after the input below VRL gives the same code as the clean one (216) but its offset read from the digits and last residue moved by 0.085 LSB, against the 0.05 LSB the check allows; it is listed in signoff/pending.
+The eight inputs of the dc bench are four code centres and four points 0.15 LSB from a transition, two on each side. In each dc run the tester search set trim code -1 in five conversions, and the eight inputs then converted within 1 LSB of the ideal algorithm. At tt the two lowest code centres and the two inputs 0.15 LSB above a transition read one code low. Every open row stands in signoff/pending with its reason. The residue amplifier and trim benches (mdac, settle, loop, trimdac, trim) exist in benches/ and come into the sign-off run with the next step; the figures that earlier versions of them gave are kept in the pending rows, marked as such.
+
+`make reset-check` (reset and over-range on transistors at tt, one transient of 93.4 us, 378 s of CPU) passes 10 of 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversion after the input above VRH. The conversion after the input below VRL gives the same code as the clean one (216) but its offset read from the digits and last residue moved by 0.085 LSB, against the 0.05 LSB that the check allows. It is listed in signoff/pending, and the cause is traced in the design notes (section 1, item 11).
 
 ## 5 Use
 
@@ -82,4 +76,6 @@ Longer runs are make targets whose results are recorded: `make reset-check` (res
 
 The project needs ngspice 45 with libngspice and d_cosim, Verilator, Icarus Verilog, Python 3 with pytest and numpy, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
-One conversion at tt took 57.7 s of CPU time (`make`, VIN 0.9 V, Gear integration, on an idle machine), against a budget of 20 s. The CI run of commit 927e7de took 5010 s of wall time on a fresh clone while other simulations shared the machine (commit f3ec34b: 4028 s). On a slower machine the CI run of commit 6292fa4 took 12325 s and failed only because two mdac runs passed the tool's 30-minute time-out, so the sign-off configuration now triples every time-out; each bench run still ends by its own step count. Both figures stand in signoff/pending.
+The cost of one conversion is measured with `make` (tools/convert.py, VIN 0.9 V), which converts twice in one transient at tt and prints the CPU time of each. The second conversion, 10 us back to back with the first, took 38.3 s on an idle machine (Gear integration, KLU, largest step 10 ns), against a budget of 15 s; the first, with the reset and the operating point, took 47.4 s. The budget is not met and stands in signoff/pending with the attempts made (design notes, section 3). A dc run makes 13 conversions, five for the trim search and eight inputs, in two transients.
+
+CI_TIME_NOTE
