@@ -77,7 +77,7 @@ reset-test: $(RTL) rtl/tb/alfric_reset_tb.sv
 	$(VVP) -n $(BUILD)/rtl/alfric_reset_tb
 
 # -----------------------------------------------------------------------------
-# Reset and over-range on transistors at tt, about 5 minutes
+# Reset and over-range on transistors at tt, about 6 minutes
 # -----------------------------------------------------------------------------
 
 reset-check: $(COSIM)

@@ -43,7 +43,7 @@ The specification places the sub-ADC thresholds at Vcm ± 0.25 V. ALFRIC places 
 
 ## 4 Results
 
-The figures below come from the sign-off run inside `bash .ci/run` on a fresh clone of this tree (CI_RUN_NOTE), every block as its schematic, since no layout is drawn yet. Worst is the worst value over the corners tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
+The figures below come from the sign-off run inside `bash .ci/run` on a fresh clone of this tree with an empty HOME (exit 0, last line SIGNOFF OPEN), every block as its schematic, since no layout is drawn yet. Worst is the worst value over the corners tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
 
 | Row | Limit | Worst (schematic) | Where | Status |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ The figures below come from the sign-off run inside `bash .ci/run` on a fresh cl
 | dnl, missing_codes, sndr, model_agreement | see the specification | not measured | | the model is not built |
 | logic_bench, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not measured | | not built |
 
-The eight inputs of the dc bench are four code centres and four points 0.15 LSB from a transition, two on each side. In each dc run the tester search set trim code -1 in five conversions, and the eight inputs then converted within 1 LSB of the ideal algorithm. At tt the two lowest code centres and the two inputs 0.15 LSB above a transition read one code low. Every open row stands in signoff/pending with its reason. The residue amplifier and trim benches (mdac, settle, loop, trimdac, trim) exist in benches/ and come into the sign-off run with the next step; the figures that earlier versions of them gave are kept in the pending rows, marked as such.
+The eight inputs of the dc bench are four code centres and four points 0.15 LSB from a transition, two on each side. In each dc run the tester search set trim code -1 in five conversions, and the eight inputs then converted within 1 LSB of the ideal algorithm. The codes that differ all read one low: the two lowest code centres and the two inputs 0.15 LSB above a transition at tt, ss_hot and ff_hot, and the same less the code 45 centre at ss_cold. Every open row stands in signoff/pending with its reason. The residue amplifier and trim benches (mdac, settle, loop, trimdac, trim) exist in benches/ and come into the sign-off run with the next step; the figures that earlier versions of them gave are kept in the pending rows, marked as such.
 
 `make reset-check` (reset and over-range on transistors at tt, one transient of 93.4 us, 378 s of CPU) passes 10 of 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversion after the input above VRH. The conversion after the input below VRL gives the same code as the clean one (216) but its offset read from the digits and last residue moved by 0.085 LSB, against the 0.05 LSB that the check allows. It is listed in signoff/pending, and the cause is traced in the design notes (section 1, item 11).
 
@@ -67,7 +67,7 @@ Two commands cover normal use.
 
 | Command | Action |
 |---|---|
-| `make` | converts one DC input (VIN, default 0.9 V) on transistors at tt and prints the code next to the ideal one |
+| `make` | converts one DC input (VIN, default 0.9 V) twice, back to back, on transistors at tt and prints each code next to the ideal one with its CPU time |
 | `make test` | what CI runs: builds the sequencer for d_cosim, runs the logic testbenches and the unit tests, then `signoff run signoff/alfric.toml`, and prints signoff/pending |
 
 Longer runs are make targets whose results are recorded: `make reset-check` (reset and over-range on transistors at tt), whose result is in section 4.
@@ -78,4 +78,4 @@ The project needs ngspice 45 with libngspice and d_cosim, Verilator, Icarus Veri
 
 The cost of one conversion is measured with `make` (tools/convert.py, VIN 0.9 V), which converts twice in one transient at tt and prints the CPU time of each. The second conversion, 10 us back to back with the first, took 38.3 s on an idle machine (Gear integration, KLU, largest step 10 ns), against a budget of 15 s; the first, with the reset and the operating point, took 47.4 s. The budget is not met and stands in signoff/pending with the attempts made (design notes, section 3). A dc run makes 13 conversions, five for the trim search and eight inputs, in two transients.
 
-CI_TIME_NOTE
+The whole `bash .ci/run` on a fresh clone with an empty HOME took 586 s of wall time on this machine's 8 cores (exit 0, SIGNOFF OPEN), while three other ngspice runs shared the machine. Its sign-off part took 572 s: the four dc runs ran side by side and took 9.0 to 9.5 minutes each, the power run 2.3 minutes, and the startup runs and the reset test a few seconds. Counted from those run times, that is about 40 CPU-minutes, so on 2 cores the run should take about 20 minutes; a 2-core run was not made.

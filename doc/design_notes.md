@@ -39,4 +39,4 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 2. **Comparator latch flipped by the trapezoidal rule.** In `make reset-check` the conversion after an input below VRL gave code 182 for 215: the high comparator's StrongARM latch, settled with its inputs, tail and reset gates static, flipped in one time step about 12 ns into the strobe, and the trapezoidal ringing on its output showed in the waveform. A 2 ns step limit did not help. With Gear integration the same run gives 216, equal to the clean conversion of that input, and clean_low and after_above_vrh read back. The converter sessions now use Gear, which costs about a quarter more CPU time (reset check 476 s against 379 s). In the sign-off run before the change two trim runs at tt ended on a last residue beyond +-0.5 V and two gave trimmed offsets near -2.7 LSB with untrimmed offsets near 0; with Gear the trim bench at tt, ss_cold and ss_hot (4 samples each) gave trimmed offsets of -0.399 to +0.221 LSB.
 3. **Sign-off time-out on a slower machine.** An earlier CI run of the whole configuration, repeated on a slower machine, took 12325 s and failed only because two of the 32 mdac runs passed the sign-off tool's 30-minute time-out; the other 30 took 20 to 28 minutes (about 7 on the earlier machine). Each run ends by its own step count and the time-outs only guard against a hung tool, so they are set from the measured runs with room for a machine twice as slow (patience = 2). The residue amplifier and trim benches, 48 runs, are not in the sign-off run until their cost is counted against the CI budget.
 4. **Reset overhead in every conversion.** Each conversion of the dc and trim benches was a transient of its own from reset, 12.4 us and an operating point for 10 us of conversion. The sequencer converts without pause once reset is released, so the converter session now runs its conversions back to back in one transient. ngspice halts it in cycle 9 of each conversion (`stop when time > ...`), the code is read, the input and trim pins are changed with `alter` while the next sampling cycle is still 0.2 us away, and `resume` continues. A change of supply or temperature starts a fresh transient. The second of two conversions at 0.9 V cost 38.3 s of CPU time at tt (`make`), and the dc bench at tt took 11 minutes for its 13 conversions.
-5. **Integration settings that break conversions.** Three settings cut the CPU time of a conversion and were measured against the default (Gear, reltol 1e-3, chgtol 1e-14, largest step 10 ns) with `tools/convert.py` at tt. The trapezoidal rule cost 37.6 s against 41.8 s but changed the digits of the second conversion at 0.9 V (D1 from +1 to 0), so the latch problem of item 2 is not gone. A charge tolerance of 1e-13 C cost 23.1 s and moved the last residue at 0.9 V by 1.9 mV, but at 0.342 V it gave code 12 for the ideal 10 with a last residue of -796 mV, where the default gives code 10 and -7.4 mV (digit 5 became +1 for -1). 3e-13 C cost 14.0 s and moved the last residue by 11 mV. A largest step of 20 ns or 40 ns with chgtol 1e-13 gave codes 154 and 55 for 153. None of these is used. The break at 0.342 V was traced in a scratch deck that saved the high comparator's nodes: in the gap after the rising edge at 9.5 us both comparators decided correctly (vout 255 mV below th_hi), and 19.4 ns into the strobe, as the next phase's switches closed, the fully regenerated StrongARM latch went from oa 1.80 V, ob 0 V to oa 0.6 V, ob 1.5 V in a single step of 0.55 ns and stayed there. A latched StrongARM holds no current and cannot be turned over by a few millivolts at its inputs, so this is the integration step jumping between the latch's two solutions, as the trapezoidal rule did in item 2, not a weakness of the comparator. With the default tolerance the steps at that instant stay small enough.
+5. **Integration settings that break conversions.** Three settings cut the CPU time of a conversion and were measured against the default (Gear, reltol 1e-3, chgtol 1e-14, largest step 10 ns) with `tools/convert.py` at tt. The trapezoidal rule cost 37.6 s against 41.8 s but changed the digits of the second conversion at 0.9 V (D1 from +1 to 0), so the latch problem of item 2 is not gone. A charge tolerance of 1e-13 C cost 23.1 s and moved the last residue at 0.9 V by 1.9 mV, but at 0.342 V it gave code 12 for the ideal 10 with a last residue of -796 mV, where the default gives code 10 and -7.4 mV (digit 5 became +1 for -1). 3e-13 C cost 14.0 s and moved the last residue by 11 mV. A largest step of 20 ns or 40 ns with chgtol 1e-13 gave codes 154 and 55 for 153. None of these is used. The break at 0.342 V was traced in a scratch deck that saved the high comparator's nodes: in the gap after the rising edge at 9.5 us both comparators decided correctly (vout 255 mV below th_hi), and 19.4 ns into the strobe, as the next phase's switches closed, the fully regenerated StrongARM latch went from oa 1.80 V, ob 0 V to oa 0.6 V, ob 1.5 V in a single step of 0.55 ns and stayed there. A latched StrongARM holds no current and cannot be turned over by a few millivolts at its inputs, so this is the integration step jumping between the latch's two solutions, as the trapezoidal rule did in item 2, not a weakness of the comparator. With the default tolerance the steps at that instant stay small enough. A log of every attempted time point showed how it happens: a step of 2.4 ns that crossed the strobe's fall was rejected, and the retry of 0.55 ns, about ten times the latch's regeneration time, started Newton from the rejected attempt's node voltages, in which the comparators were in reset, and converged on the other state. 5e-14 C still gave code 154 for 153 at 0.9 V. A scratch testbench with a breakpoint source 0.8 ns before each strobe fall kept every code at 0.342, 0.9 and 1.26 V with chgtol 1e-13 and cost 20 to 21 s a conversion, with last residues within 2 to 3.3 mV of the default. The breakpoint time is fixed to the tt strobe, which moves with the gap delay at other corners, and the cost is still above the 15 s budget, so it is not in the benches.
