@@ -78,4 +78,4 @@ The project needs ngspice 45 with libngspice and d_cosim, Verilator, Icarus Veri
 
 The cost of one conversion is measured with `make` (tools/convert.py, VIN 0.9 V), which converts twice in one transient at tt and prints the CPU time of each. The second conversion, 10 us back to back with the first, took 38.3 s on an idle machine (Gear integration, KLU, largest step 10 ns), against a budget of 15 s; the first, with the reset and the operating point, took 47.4 s. The budget is not met and stands in signoff/pending with the attempts made (design notes, section 3). A dc run makes 13 conversions, five for the trim search and eight inputs, in two transients.
 
-The whole `bash .ci/run` on a fresh clone with an empty HOME took 586 s of wall time on this machine's 8 cores (exit 0, SIGNOFF OPEN), while three other ngspice runs shared the machine. Its sign-off part took 572 s: the four dc runs ran side by side and took 9.0 to 9.5 minutes each, the power run 2.3 minutes, and the startup runs and the reset test a few seconds. Counted from those run times, that is about 40 CPU-minutes, so on 2 cores the run should take about 20 minutes; a 2-core run was not made.
+The whole `bash .ci/run` on a fresh clone with an empty HOME, with a copy of the shared folder beside it as in CI, took 579 s of wall time and 39.8 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores, exit 0, SIGNOFF OPEN. Its sign-off part took 566 s, most of it the four dc runs side by side at about 9 minutes each. The README, which changed after that run, is the only difference from the tree that was timed. On 2 cores the run should take about 20 minutes, counted from the CPU time; a 2-core run was not made.
