@@ -59,7 +59,7 @@ The figures below come from the sign-off run inside `bash .ci/run` on a fresh cl
 
 The eight inputs of the dc bench are four code centres and four points 0.15 LSB from a transition, two on each side. In each dc run the tester search set trim code -1 in five conversions, and the eight inputs then converted within 1 LSB of the ideal algorithm. The codes that differ all read one low: the two lowest code centres and the two inputs 0.15 LSB above a transition at tt, ss_hot and ff_hot, and the same less the code 45 centre at ss_cold. Every open row stands in signoff/pending with its reason. The residue amplifier and trim benches (mdac, settle, loop, trimdac, trim) exist in benches/ and come into the sign-off run with the next step; the figures that earlier versions of them gave are kept in the pending rows, marked as such.
 
-`make reset-check` (reset and over-range on transistors at tt, one transient of 93.4 us, 378 s of CPU) passes 10 of 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversion after the input above VRH. The conversion after the input below VRL gives the same code as the clean one (216) but its offset read from the digits and last residue moved by 0.085 LSB, against the 0.05 LSB that the check allows. It is listed in signoff/pending, and the cause is traced in the design notes (section 1, item 11).
+`make reset-check` (reset and over-range on transistors at tt, every block as its schematic, one transient of 93.4 us, 378 s of CPU, run on this tree before the dc inputs changed) passes 10 of 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversion after the input above VRH. The conversion after the input below VRL gives the same code as the clean one (216) but its offset read from the digits and last residue moved by 0.085 LSB, against the 0.05 LSB that the check allows. It is listed in signoff/pending, and the cause is traced in the design notes (section 1, item 11).
 
 ## 5 Use
 
