@@ -122,3 +122,20 @@ def settle_time(times, values, start, end, tolerance):
                     if 0 <= share <= 1:
                         last_out = times[index] + share * (times[following] - times[index])
     return last_out - start
+
+
+def worst_code_error(results, ideal_code):
+    """Largest |code - ideal_code(vin)| over (vin, code) pairs.
+
+    A missing or non-integer code is an error, never a zero.
+    """
+    results = list(results)
+    if not results:
+        raise MeasureError("no conversions to judge")
+    worst = None
+    for vin, code in results:
+        if isinstance(code, bool) or not isinstance(code, int):
+            raise MeasureError(f"input {vin!r} has no valid code ({code!r})")
+        error = abs(code - ideal_code(vin))
+        worst = error if worst is None else max(worst, error)
+    return worst

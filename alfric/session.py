@@ -28,8 +28,9 @@ RUN_CONVERSIONS = 16
 # No step limit: the clock edges and the logic events set the breakpoints.
 # KLU is the faster solver here; Gear integration, because the trapezoidal
 # rule flipped a settled comparator latch in one step (design notes, 3).
-MAX_STEP = float(os.environ.get("ALFRIC_MAX_STEP", "0"))
-OPTIONS = os.environ.get("ALFRIC_OPTIONS", "klu method=gear")
+# They are fixed here, so no setting of the environment changes a sign-off run.
+MAX_STEP = 0.0
+OPTIONS = "klu method=gear"
 
 
 class SpiceError(RuntimeError):
@@ -218,43 +219,61 @@ class SpiceConverter:
         time = self.session.vector("time")
         if time[-1] < halt:
             raise SpiceError(f"the transient ended at {time[-1]:.4e} s, before {halt:.4e} s")
-        window = (halt - CONVERSION_TIME, halt)
-        level = self.vdd / 2
-        valid_rises = [edge for edge in _edges(time, self.session.vector("valid"), level)
-                       if window[0] < edge <= window[1]]
-        if not valid_rises:
-            return Reading(False, "xxxxxxxx")
-        when = valid_rises[0] + READ_DELAY
-        bits = ""
-        for bit in range(7, -1, -1):
-            value = _at(time, self.session.vector(f"code{bit}"), when)
-            bits += "1" if value > 0.8 * self.vdd else "0" if value < 0.2 * self.vdd else "x"
-        digits, residue = self._digits(time, level, window)
-        return Reading(True, bits, digits, residue)
+        return read_back(time, self.session.vector, self.vdd, halt)
 
-    def _digits(self, time, level, window):
-        """D0..D7 from the comparator latches and the residue at the end of cycle 8."""
-        flip = [edge for edge in _edges(time, self.session.vector("xadc.sel_f"), level)
-                if window[0] < edge <= window[1]]
-        clock = _edges(time, self.session.vector("clk"), level)
-        if not flip:
-            return None, None
-        starts = [edge for edge in clock if edge <= flip[0]]
-        if not starts:
-            return None, None
-        cycle_one = starts[-1]
-        high = self.session.vector("xadc.hi")
-        low = self.session.vector("xadc.lo")
-        digits = []
-        for index in range(8):
-            when = cycle_one + (index + 1.5) * CLOCK_PERIOD
-            plus = _at(time, high, when) > level
-            minus = _at(time, low, when) > level
-            digits.append(1 if plus and not minus else -1 if minus and not plus else 0)
-        end = cycle_one + 8 * CLOCK_PERIOD - 2e-9
-        vout = self.session.vector("xadc.vout")
-        vcm = self.session.vector("vcm")
-        return digits, _at(time, vout, end) - _at(time, vcm, end)
+
+# ---------------------------------------------------------------- read-back
+
+def read_back(time, vector, vdd, halt):
+    """The conversion that ends at halt, read from its waveforms.
+
+    vector(name) returns a waveform on the time points: valid, code7 to
+    code0, clk, vcm and the macro's xadc.sel_f, xadc.hi, xadc.lo and
+    xadc.vout. The code is read a quarter period after the first rise of
+    valid in the conversion's window, each bit 1 above 0.8 vdd, 0 below
+    0.2 vdd and x between.
+    """
+    window = (halt - CONVERSION_TIME, halt)
+    level = vdd / 2
+    valid_rises = [edge for edge in _edges(time, vector("valid"), level)
+                   if window[0] < edge <= window[1]]
+    if not valid_rises:
+        return Reading(False, "xxxxxxxx")
+    when = valid_rises[0] + READ_DELAY
+    bits = ""
+    for bit in range(7, -1, -1):
+        value = _at(time, vector(f"code{bit}"), when)
+        bits += "1" if value > 0.8 * vdd else "0" if value < 0.2 * vdd else "x"
+    digits, residue = _digits(time, vector, level, window)
+    return Reading(True, bits, digits, residue)
+
+
+def _digits(time, vector, level, window):
+    """D0..D7 from the comparator latches and the residue at the end of cycle 8.
+
+    Cycle 1 starts at the last rising clock edge before sel_f rises. D(k)
+    is decided in the gap after cycle k + 1 and read in the middle of
+    cycle k + 2, while the comparators still hold it.
+    """
+    flip = [edge for edge in _edges(time, vector("xadc.sel_f"), level)
+            if window[0] < edge <= window[1]]
+    clock = _edges(time, vector("clk"), level)
+    if not flip:
+        return None, None
+    starts = [edge for edge in clock if edge <= flip[0]]
+    if not starts:
+        return None, None
+    cycle_one = starts[-1]
+    high = vector("xadc.hi")
+    low = vector("xadc.lo")
+    digits = []
+    for index in range(8):
+        when = cycle_one + (index + 1.5) * CLOCK_PERIOD
+        plus = _at(time, high, when) > level
+        minus = _at(time, low, when) > level
+        digits.append(1 if plus and not minus else -1 if minus and not plus else 0)
+    end = cycle_one + 8 * CLOCK_PERIOD - 2e-9
+    return digits, _at(time, vector("xadc.vout"), end) - _at(time, vector("vcm"), end)
 
 
 def _edges(time, values, level):

@@ -18,6 +18,7 @@ TARGET_CODE  = 128
 WINDOW_LOW   = 112        # read-back window, inclusive
 WINDOW_HIGH  = 143
 VOTES_TESTER = 3          # 1 in a noiseless simulation
+SPREAD_MAX   = 2          # codes between the conversions of one decision
 
 
 class TrimAbort(Exception):
@@ -112,6 +113,9 @@ def decode(reading):
 def _decide(converter, trim, vin, votes, decisions):
     converter.set_trim(trim)
     codes = [decode(converter.convert(vin)) for _ in range(votes)]
+    if max(codes) - min(codes) > SPREAD_MAX:
+        raise TrimAbort(f"read-backs {codes} at trim code {trim} differ by more than "
+                        f"{SPREAD_MAX} codes")
     above = sum(code >= TARGET_CODE for code in codes)
     passed = 2 * above > votes
     decisions.append(Decision(trim, vin, codes, passed))
@@ -121,7 +125,8 @@ def _decide(converter, trim, vin, votes, decisions):
 def trim_search(converter, votes=VOTES_TESTER, step_lsb=STEP_LSB):
     """Set the lowest trim code whose read-back at the test input is 128 or more.
 
-    Each decision is the majority of votes conversions. On TrimAbort, or on
+    Each decision is the majority of votes conversions, which may differ by
+    SPREAD_MAX codes at most. On TrimAbort, or on
     any error from the converter, the trim pins are put back as they were.
     """
     if isinstance(votes, bool) or not isinstance(votes, int) or votes < 1 or votes % 2 == 0:

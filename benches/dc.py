@@ -8,7 +8,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from alfric import ideal, session, trim  # noqa: E402
+from alfric import ideal, measure, session, trim  # noqa: E402
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
@@ -47,16 +47,15 @@ def main():
 
     converter.set_conditions(float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_TEMP"]))
     converter.set_trim(code)
-    worst = 0
+    results = []
     for vin in inputs():
         reading = converter.convert(vin)
         if reading.code is None:
             print(f"input {vin:.5f} V: no valid code (bits {reading.bits})", file=sys.stderr)
             return 1
-        error = reading.code - ideal.ideal_code(vin)
-        worst = max(worst, abs(error))
+        results.append((vin, reading.code))
         print(f"input {vin:.5f} V: code {reading.code}, ideal {ideal.ideal_code(vin)}")
-    print(f"code_error_lsb = {worst}")
+    print(f"code_error_lsb = {measure.worst_code_error(results, ideal.ideal_code)}")
     print(f"trim_code = {code}")
     return 0
 
@@ -64,6 +63,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (session.SpiceError, trim.TrimAbort) as error:
+    except (session.SpiceError, trim.TrimAbort, measure.MeasureError) as error:
         print(f"dc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -171,14 +171,31 @@ def test_transition_offsets_at_low_end(transition_lsb, limit):
         assert converter.residual_lsb() > STEP_LSB / 2
 
 
-def test_majority_outvotes_one_bad_conversion():
+def test_majority_outvotes_one_conversion_a_code_off():
     for offset in (-7.3, 0.2, 5.55):
         clean = trim_search(ModelConverter(offset), votes=1)
-        for error in (-3, 3):
+        for error in (-1, 1):
             converter = NoisyConverter(offset, error)
             result = trim_search(converter, votes=3)
             assert result.trim == clean.trim
             assert result.conversions == 3 * len(result.decisions)
+
+
+@pytest.mark.parametrize("error", [-3, 3, -5, 7])
+def test_disagreeing_read_backs_abort_with_pins_unchanged(error):
+    converter = NoisyConverter(0.2, error)
+    converter.trim = 4
+    with pytest.raises(TrimAbort, match="differ by more than 2 codes"):
+        trim_search(converter, votes=3)
+    assert converter.get_trim() == 4
+    assert converter.conversions == 3
+
+
+@pytest.mark.parametrize("error", [-2, 2])
+def test_spread_of_two_codes_is_accepted(error):
+    clean = trim_search(ModelConverter(0.2), votes=1)
+    result = trim_search(NoisyConverter(0.2, error), votes=3)
+    assert result.trim == clean.trim
 
 
 def test_votes_must_be_odd():

@@ -38,7 +38,7 @@ The following table shows the trials for a die that reads 2.0 LSB high with the 
 
 ## 4 Decisions
 
-Each decision takes the majority of N conversions at the same trim code. N is 3 on a tester, where noise can move a read-back near the transition by a code. N is 1 in a transistor-level simulation, whose transient carries no noise. N must be odd.
+Each decision takes the majority of N conversions at the same trim code. N is 3 on a tester, where noise can move a read-back near the transition by a code. N is 1 in a transistor-level simulation, whose transient carries no noise. N must be odd. The N codes of one decision may differ by 2 codes at most. A larger spread is no noise near the transition but a fault of the read-back or the tester, so the search aborts rather than out-vote it (section 6).
 
 ## 5 Ends of the Range
 
@@ -63,6 +63,7 @@ The search aborts on any read-back listed in the following table. Before it stop
 | An unknown bit | x or z in code[7:0] |
 | A malformed read-back | fewer or more than 8 bits |
 | Code outside 112 to 143 | 111, 144 |
+| Codes of one decision more than 2 apart | 128, 131, 128 |
 | An error of the tester or simulator during the search | lost contact |
 
 The first trial, at the centre code, reads up to about 13 codes off mid-scale for an offset anywhere inside the trim range. The window is therefore 112 to 143, wider than the 120 to 135 given in ALFRIC architecture (section 3, Tester trim search), which would abort good dies near the ends of the range.
