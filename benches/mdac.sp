@@ -20,6 +20,32 @@ Vin   ins 0 pwl(
 Rin   ins vin 100
 Cin   vin 0 10p
 
+* ---------------------------------------------------------------- clock and phase selects
+* Phases S F A B repeat every 4 us; selects follow each rising edge by 5 ns,
+* as the sequencer's do through d_cosim.
+Vclk  clks  0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
+Rclk  clks  clk 50
+Vsels ss    0 pulse(0 {vdd} 0.505u 1n 1n 0.999u 4u)
+Rsels ss    sel_s 100
+Vself sf    0 pulse(0 {vdd} 1.505u 1n 1n 0.999u 4u)
+Rself sf    sel_f 100
+Vsela sa    0 pulse(0 {vdd} 2.505u 1n 1n 0.999u 4u)
+Rsela sa    sel_a 100
+Vselb sb    0 pulse(0 {vdd} 3.505u 1n 1n 0.999u 4u)
+Rselb sb    sel_b 100
+Csels sel_s 0 5f
+Cself sel_f 0 5f
+Csela sel_a 0 5f
+Cselb sel_b 0 5f
+
+* ---------------------------------------------------------------- trim at code 0
+Vtrim tz  0   0
+Rtp4  tz  tp4 1k
+Rtp3  tz  tp3 1k
+Rtp2  tz  tp2 1k
+Rtp1  tz  tp1 1k
+Rtp0  tz  tp0 1k
+
 * ---------------------------------------------------------------- sub-ADC
 Xcmphi vdd 0 vout th_hi strobe hi hib comparator
 Xcmplo vdd 0 th_lo vout strobe lo lob comparator

@@ -42,9 +42,17 @@ end
 if settle_us < 0
   let settle_us = 0
 end
+* error left at the end of the ramp, the margin that a settle_us of 0 hides
+meas tran amp_ramp_end  find amp_error  at=11u
+meas tran trim_ramp_end find trim_error at=11u
+let ramp_end_error_pct = 100*amp_ramp_end
+if trim_ramp_end > amp_ramp_end
+  let ramp_end_error_pct = 100*trim_ramp_end
+end
 let iamp_ua  = amp_final*1e6
 let itrim_ua = trim_final*1e6
 echo settle_us = $&settle_us
+echo ramp_end_error_pct = $&ramp_end_error_pct
 echo iamp_ua = $&iamp_ua
 echo itrim_ua = $&itrim_ua
 .endc
