@@ -32,6 +32,7 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 8. **Stale netlist in a scratch deck.** A scratch deck included an old copy of the cell netlist after the cell had changed and simulated the old circuit. Decks include the cells through the sign-off command's netlist or by a path inside the project.
 9. **Converter bench without the sequencer library.** In a checkout where `make cosim` had not run, the dc bench failed with "read-back without its valid strobe (bits 'xxxxxxxx')", because ngspice only logged that it could not open the d_cosim library. The converter session now checks for the library before loading the circuit and stops with a message that names it and `make cosim`.
 10. **Outputs of the sequencer lost now and then.** In the sign-off run of one commit, one trim run had a conversion with no valid strobe, and in another a conversion read code 11 where the same conversion earlier in that session had read 127. The sign-off run of the next commit, with the same circuit and logic, did not fail, nor did a lone trim bench at tt in the first run's folder, so the failure was not reproduced. Valgrind on a deck with two transients of a small d_cosim model showed d_cosim branching on memory that it allocates and never sets; its source shows that this memory is its record of the outputs it has driven, with which it compares each output it is given, while the output nodes start at ZERO. When the record happens to hold ONE, a rise to ONE is not driven and the node stays low until the output falls again, so whether a select or valid is lost depends on what the memory held before. This fits both failures; that it caused them is not shown. With a test aid that makes such memory read ONE, the library that ngspice's vlnggen builds lost the first sampling, flip and amplify phases of a conversion. The sequencer's library is now built by Verilator directly with the project's shim (rtl/alfric_cosim_shim.cpp), which reports every output, all ZERO, at its first step, so the record matches the nodes before any output changes; with the same aid it gives the same edges as without it (tests/test_cosim_shim.py). The shim also keeps its record of driven outputs per instance, where ngspice's shim keeps one for all instances in the library.
+11. **Disagreeing read-backs out-voted.** The trim search took the majority of the conversions of each decision, and its unit test asserted that a read-back 3 codes off was out-voted, so a tester with a flaky read-back trimmed on a garbled code. Noise near the transition moves a read-back by a code, never by three. A decision whose conversions differ by more than 2 codes now aborts the search and restores the trim pins, and the unit tests assert the abort for spreads of 3 to 7 codes and the vote for spreads of 1 and 2.
 
 ## 3 Simulation time and method
 
@@ -40,3 +41,4 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 3. **Sign-off time-out on a slower machine.** An earlier CI run of the whole configuration, repeated on a slower machine, took 12325 s and failed only because two of the 32 mdac runs passed the sign-off tool's 30-minute time-out; the other 30 took 20 to 28 minutes (about 7 on the earlier machine). Each run ends by its own step count and the time-outs only guard against a hung tool, so they are set from the measured runs with room for a machine twice as slow (patience = 2). The residue amplifier and trim benches, 48 runs, are not in the sign-off run until their cost is counted against the CI budget.
 4. **Reset overhead in every conversion.** Each conversion of the dc and trim benches was a transient of its own from reset, 12.4 us and an operating point for 10 us of conversion. The sequencer converts without pause once reset is released, so the converter session now runs its conversions back to back in one transient. ngspice halts it in cycle 9 of each conversion (`stop when time > ...`), the code is read, the input and trim pins are changed with `alter` while the next sampling cycle is still 0.2 us away, and `resume` continues. A change of supply or temperature starts a fresh transient. The second of two conversions at 0.9 V cost 38.3 s of CPU time at tt (`make`), and the dc bench at tt took 11 minutes for its 13 conversions.
 5. **Integration settings that break conversions.** Three settings cut the CPU time of a conversion and were measured against the default (Gear, reltol 1e-3, chgtol 1e-14, largest step 10 ns) with `tools/convert.py` at tt. The trapezoidal rule cost 37.6 s against 41.8 s but changed the digits of the second conversion at 0.9 V (D1 from +1 to 0), so the latch problem of item 2 is not gone. A charge tolerance of 1e-13 C cost 23.1 s and moved the last residue at 0.9 V by 1.9 mV, but at 0.342 V it gave code 12 for the ideal 10 with a last residue of -796 mV, where the default gives code 10 and -7.4 mV (digit 5 became +1 for -1). 3e-13 C cost 14.0 s and moved the last residue by 11 mV. A largest step of 20 ns or 40 ns with chgtol 1e-13 gave codes 154 and 55 for 153. None of these is used. The break at 0.342 V was traced in a scratch deck that saved the high comparator's nodes: in the gap after the rising edge at 9.5 us both comparators decided correctly (vout 255 mV below th_hi), and 19.4 ns into the strobe, as the next phase's switches closed, the fully regenerated StrongARM latch went from oa 1.80 V, ob 0 V to oa 0.6 V, ob 1.5 V in a single step of 0.55 ns and stayed there. A latched StrongARM holds no current and cannot be turned over by a few millivolts at its inputs, so this is the integration step jumping between the latch's two solutions, as the trapezoidal rule did in item 2, not a weakness of the comparator. With the default tolerance the steps at that instant stay small enough. A log of every attempted time point showed how it happens: a step of 2.4 ns that crossed the strobe's fall was rejected, and the retry of 0.55 ns, about ten times the latch's regeneration time, started Newton from the rejected attempt's node voltages, in which the comparators were in reset, and converged on the other state. 5e-14 C still gave code 154 for 153 at 0.9 V. A scratch testbench with a breakpoint source 0.8 ns before each strobe fall kept every code at 0.342, 0.9 and 1.26 V with chgtol 1e-13 and cost 20 to 21 s a conversion, with last residues within 2 to 3.3 mV of the default. The breakpoint time is fixed to the tt strobe, which moves with the gap delay at other corners, and the cost is still above the 15 s budget, so it is not in the benches.
+6. **Settle bench cost.** The settle bench must hold a rising and a falling 0.5 V step and the kick of a sampling capacitor at three trim codes within 90 s of CPU. Six frames of S F A B at 1 us a phase (24.5 us) cost 125 s at tt with reltol 1e-4, and 88 s at reltol 3e-4, where the settling time at code +15 moved from 432 to 500 ns, so that tolerance is too loose for a 0.1 mV window. The bench now runs S and F at 0.5 us, leaves B out of the falling-step frames (15.5 us in all), uses KLU and a largest step of 20 ns: 90 s at tt, with every figure within 5 ns of the same deck at a 10 ns step (103 s) and a 5 ns step (99 s).
