@@ -10,7 +10,7 @@ Vss     vss   0     0
 * ---------------------------------------------------------------- reference network
 * 100 Ohm and 100 pF at each pin, as the testbench of the converter drives them
 Vrh     rh_src  0   1.3
-Vcm     cm_src  0   0.8
+Vcm     cm_src  0   0.8  ac 0
 Vrl     rl_src  0   0.3
 Rrh     rh_src  vrefh  100
 Rcm     cm_src  vcm    100
@@ -29,6 +29,12 @@ Vt4     t4    0     0
 * ---------------------------------------------------------------- device under test
 Xdut    vdd vss vrefh vrefl vcm t0 t1 t2 t3 t4 th_hi th_lo vtp vtn vcmf ladder
 
+* ---------------------------------------------------------------- impedance probes
+* 1 A in ac only, so v(vtp) at 1 kHz reads the source impedance in Ohm,
+* the tap's own share of the ladder included
+Itp     0     vtp   dc 0  ac 0
+Itn     0     vtn   dc 0  ac 0
+
 .control
 set num_threads=1
 op
@@ -46,8 +52,26 @@ echo "vtn_mv = $&vtn_mv"
 echo "vcmf_mv = $&vcmf_mv"
 echo "ladder_ua = $&ladder_ua"
 
+* vcm filter time constant from its -3 dB point
+alter @Vcm[acmag] = 1
+ac dec 50 10k 1g
+let gain = mag(v(vcmf) / v(vcm))
+meas ac f_corner when gain = 0.70711
+let vcmf_tau_ns = 1e9 / (2 * pi * f_corner)
+echo "vcmf_tau_ns = $&vcmf_tau_ns"
+alter @Vcm[acmag] = 0
+
+* vtn source impedance
+alter @Itn[acmag] = 1
+ac lin 1 1k 1k
+let vtn_kohm = 1e-3 * mag(v(vtn))
+echo "vtn_kohm = $&vtn_kohm"
+alter @Itn[acmag] = 0
+alter @Itp[acmag] = 1
+
 * every code c = -16 to 15, two's complement on t4..t0
 set levels = ( )
+set kohms = ( )
 foreach u 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let c    = $u - 16
   let bits = c + 32 * (c lt 0)
@@ -63,14 +87,20 @@ foreach u 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   alter Vt4 dc = $&d4
   op
   let level = 1e3 * (v(vtp) - v(vtn))
+  set level = $&level
+  ac lin 1 1k 1k
+  let kohm = 1e-3 * mag(v(vtp))
   if $u lt 16
-    let mag = 16 - $u
-    echo "trim_mv_m$&mag = $&level"
+    let magnitude = 16 - $u
+    echo "trim_mv_m$&magnitude = $level"
+    echo "vtp_kohm_m$&magnitude = $&kohm"
   else
-    let mag = $u - 16
-    echo "trim_mv_p$&mag = $&level"
+    let magnitude = $u - 16
+    echo "trim_mv_p$&magnitude = $level"
+    echo "vtp_kohm_p$&magnitude = $&kohm"
   end
-  set levels = ( $levels $&level )
+  set levels = ( $levels $level )
+  set kohms = ( $kohms $&kohm )
 end
 
 * steps against their mean
@@ -89,5 +119,19 @@ echo "step_mean_mv = $&step_mean_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "step_max_mv = $&step_max_mv"
 echo "step_dev_pct = $&step_dev_pct"
+
+* every level against (2c + 1) half steps, which catches a wrong tap
+let ideal = (2 * (vector(32) - 16) + 1) * step_mean_mv / 2
+let level_error_mv = vecmax(abs(levels - ideal))
+echo "level_error_mv = $&level_error_mv"
+
+* worst source impedance of vtp over the codes
+let tree_kohm = 0
+foreach x $kohms
+  if $x gt tree_kohm
+    let tree_kohm = $x
+  end
+end
+echo "tree_kohm = $&tree_kohm"
 .endc
 .end
