@@ -54,11 +54,31 @@ Xkb     vdd vss inp_kb inn_kb clk q_kb qb_kb comparator
 Ckb_q   q_kb   vss  5f
 Ckb_qb  qb_kb  vss  5f
 
-.save v(clk) v(q_hi) v(q_lo) v(diff) v(inp_kb) v(vkb_src) v(inn_kb) i(Vdd)
+.save v(clk) v(q_hi) v(q_lo) v(qb_hi) v(qb_lo) v(q_kb) v(qb_kb) v(diff) v(inp_kb) v(vkb_src) v(inn_kb) i(Vdd)
 .tran 0.1n 8.7u
 
 .control
 set num_threads=1
+
+* latch state at the operating point, highest q and lowest qb of the three
+op
+let q_op  = v(q_hi)
+let qb_op = v(qb_hi)
+if v(q_lo) > q_op
+  let q_op = v(q_lo)
+end
+if v(q_kb) > q_op
+  let q_op = v(q_kb)
+end
+if v(qb_lo) < qb_op
+  let qb_op = v(qb_lo)
+end
+if v(qb_kb) < qb_op
+  let qb_op = v(qb_kb)
+end
+set q_op  = $&q_op
+set qb_op = $&qb_op
+
 run
 let vh = 0.5 * maximum(v(clk))
 
@@ -104,5 +124,7 @@ echo "offset_mv_lo = $&offset_mv_lo"
 echo "kickback_20k_mv = $&kickback_20k_mv"
 echo "kickback_diff_mv = $&kickback_diff_mv"
 echo "supply_ua = $&supply_ua"
+echo "q_op = $q_op"
+echo "qb_op = $qb_op"
 .endc
 .end

@@ -79,6 +79,18 @@ XMbp2   qb    q     qbps  vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58
 XMbn1   qb    sa    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XMbn2   qb    q     vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
+* ---------------------------------------------------------------- idle clear
+* With no decision for several microseconds the latch clears to q = 0, so the
+* operating point has one solution. A NOR latch left alone solves to
+* q = qb = vdd/2 there. Every decision empties the capacitor through sa or sb,
+* so in operation idle stays low and the clear never meets a decision.
+XMwp1   wp    vss   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.55 l=20   ad=0.16  as=0.16  pd=1.68  ps=1.68  $ longest L bin, 4 us to clear at ff_hot; w=0.42 fails the kit model check at ss
+XMwp2   idle  vss   wp    vdd  sky130_fd_pr__pfet_01v8     w=0.55 l=20   ad=0.16  as=0.16  pd=1.68  ps=1.68
+XMwna   idle  sa    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMwnb   idle  sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XCw     idle  vss   sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ about 2 pF
+XMclr   q     idle  vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ outruns the q pull-up stack
+
 * ---------------------------------------------------------------- wiring
 Cwoa    oa    vss   2f    $ latch node routing
 Cwob    ob    vss   2f    $ latch node routing
