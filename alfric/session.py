@@ -61,7 +61,7 @@ def testbench(root, header, netlist, vdd, options=""):
         "alfric converter testbench",
         f".include {header}",
         f".include {netlist}",
-        f'.model alfric_seq_cosim d_cosim simulation="{root}/build/cosim/alfric_cosim.so" delay=5n',
+        f'.model alfric_seq_cosim d_cosim simulation="{root}/build/cosim/alfric_cosim.so" delay=0.5n',
         f".param vdd={vdd}",
         f".options {options}" if options else "*",
         f".include {root}/benches/tb_alfric.spi",

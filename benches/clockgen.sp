@@ -15,17 +15,18 @@ Vclk    clk_src 0   PULSE(0 {vdd} 99.5n 1n 1n 499n 1u)
 Xckbuf  clk_src vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
 
 * ---------------------------------------------------------------- phase selects
-* S F A B A B A B A R, then S again, each arriving 5 ns after its clock edge
+* S F A B A B A B A R, then S again, each arriving 0.5 ns after its clock edge
+* as from a kit flip-flop
 .param vs = {vdd}
-Vsel_s  s_src 0 PWL(0 0  104.5n 0  105.5n {vs}  1104.5n {vs}  1105.5n 0  10104.5n 0  10105.5n {vs})
-Vsel_f  f_src 0 PWL(0 0  1104.5n 0  1105.5n {vs}  2104.5n {vs}  2105.5n 0)
-Vsel_a  a_src 0 PWL(0 0  2104.5n 0  2105.5n {vs}  3104.5n {vs}  3105.5n 0
-+                      4104.5n 0  4105.5n {vs}  5104.5n {vs}  5105.5n 0
-+                      6104.5n 0  6105.5n {vs}  7104.5n {vs}  7105.5n 0
-+                      8104.5n 0  8105.5n {vs}  9104.5n {vs}  9105.5n 0)
-Vsel_b  b_src 0 PWL(0 0  3104.5n 0  3105.5n {vs}  4104.5n {vs}  4105.5n 0
-+                      5104.5n 0  5105.5n {vs}  6104.5n {vs}  6105.5n 0
-+                      7104.5n 0  7105.5n {vs}  8104.5n {vs}  8105.5n 0)
+Vsel_s  s_src 0 PWL(0 0  100n 0  101n {vs}  1100n {vs}  1101n 0  10100n 0  10101n {vs})
+Vsel_f  f_src 0 PWL(0 0  1100n 0  1101n {vs}  2100n {vs}  2101n 0)
+Vsel_a  a_src 0 PWL(0 0  2100n 0  2101n {vs}  3100n {vs}  3101n 0
++                      4100n 0  4101n {vs}  5100n {vs}  5101n 0
++                      6100n 0  6101n {vs}  7100n {vs}  7101n 0
++                      8100n 0  8101n {vs}  9100n {vs}  9101n 0)
+Vsel_b  b_src 0 PWL(0 0  3100n 0  3101n {vs}  4100n {vs}  4101n 0
++                      5100n 0  5101n {vs}  6100n {vs}  6101n 0
++                      7100n 0  7101n {vs}  8100n {vs}  8101n 0)
 Xsbuf   s_src vss vss vdd vdd sel_s sky130_fd_sc_hd__buf_2
 Xfbuf   f_src vss vss vdd vdd sel_f sky130_fd_sc_hd__buf_2
 Xabuf   a_src vss vss vdd vdd sel_a sky130_fd_sc_hd__buf_2
@@ -89,23 +90,77 @@ meas tran stb_rise  when v(strobe)=$&vh    rise=1 td=1.09u
 meas tran stb_fall  when v(strobe)=$&vh    fall=1 td=1.09u
 meas tran clk_edge  when v(clk)=$&vh       rise=1 td=1.09u
 
-* fbk and smp, entering and leaving S
-meas tran fbk_off1  when v(fbk)=$&vh fall=1 td=90n
-meas tran smp_on1   when v(smp)=$&vh rise=1 td=90n
-meas tran smp_off1  when v(smp)=$&vh fall=1 td=1.09u
-meas tran fbk_on1   when v(fbk)=$&vh rise=1 td=1.09u
+* break-before-make
+* A switch conducts while its NMOS gate is above mid-supply or its PMOS gate
+* below it. At each phase change every switch that opens is paired with every
+* switch that closes.
+let vtop = maximum(v(clk))
+let on_az  = 0.5 * (v(az)  + vtop - v(az_b)  + abs(v(az)  - vtop + v(az_b)))
+let on_smp = 0.5 * (v(smp) + vtop - v(smp_b) + abs(v(smp) - vtop + v(smp_b)))
+let on_fbk = 0.5 * (v(fbk) + vtop - v(fbk_b) + abs(v(fbk) - vtop + v(fbk_b)))
+let on_c1o = 0.5 * (v(c1o) + vtop - v(c1o_b) + abs(v(c1o) - vtop + v(c1o_b)))
+let on_c1v = 0.5 * (v(c1v) + vtop - v(c1v_b) + abs(v(c1v) - vtop + v(c1v_b)))
+let on_c1x = 0.5 * (v(c1x) + vtop - v(c1x_b) + abs(v(c1x) - vtop + v(c1x_b)))
+let on_c2o = 0.5 * (v(c2o) + vtop - v(c2o_b) + abs(v(c2o) - vtop + v(c2o_b)))
+let on_c2v = 0.5 * (v(c2v) + vtop - v(c2v_b) + abs(v(c2v) - vtop + v(c2v_b)))
+let on_c2x = 0.5 * (v(c2x) + vtop - v(c2x_b) + abs(v(c2x) - vtop + v(c2x_b)))
+let on_pa  = 0.5 * (v(pa)  + vtop - v(pa_b)  + abs(v(pa)  - vtop + v(pa_b)))
+let on_pb  = 0.5 * (v(pb)  + vtop - v(pb_b)  + abs(v(pb)  - vtop + v(pb_b)))
+let bbm_min = 1
 
-* c1x and c1v, entering and leaving B
-meas tran c1x_off1  when v(c1x)=$&vh fall=1 td=3.09u
-meas tran c1v_on1   when v(c1v)=$&vh rise=1 td=3.09u
-meas tran c1v_off1  when v(c1v)=$&vh fall=1 td=4.09u
-meas tran c1x_on1   when v(c1x)=$&vh rise=1 td=4.09u
+* S to F
+let start = 1.09u
+foreach old az smp
+  meas tran open_at when on_$old=$&vh fall=1 td=$&start
+  foreach new fbk c1o
+    meas tran close_at when on_$new=$&vh rise=1 td=$&start
+    let bbm_min = min(bbm_min, close_at - open_at)
+  end
+end
 
-* c2x and c2v, A to B and B to A
-meas tran c2v_off1  when v(c2v)=$&vh fall=1 td=3.09u
-meas tran c2x_on1   when v(c2x)=$&vh rise=1 td=3.09u
-meas tran c2x_off1  when v(c2x)=$&vh fall=1 td=4.09u
-meas tran c2v_on1   when v(c2v)=$&vh rise=1 td=4.09u
+* F to A
+let start = 2.09u
+foreach old c1o
+  meas tran open_at when on_$old=$&vh fall=1 td=$&start
+  foreach new pa
+    meas tran close_at when on_$new=$&vh rise=1 td=$&start
+    let bbm_min = min(bbm_min, close_at - open_at)
+  end
+end
+
+* A to B
+let start = 3.09u
+foreach old pa c1x c2o c2v
+  meas tran open_at when on_$old=$&vh fall=1 td=$&start
+  foreach new c1o c1v pb c2x
+    meas tran close_at when on_$new=$&vh rise=1 td=$&start
+    let bbm_min = min(bbm_min, close_at - open_at)
+  end
+end
+
+* B to A
+let start = 4.09u
+foreach old c1o c1v pb c2x
+  meas tran open_at when on_$old=$&vh fall=1 td=$&start
+  foreach new pa c1x c2o c2v
+    meas tran close_at when on_$new=$&vh rise=1 td=$&start
+    let bbm_min = min(bbm_min, close_at - open_at)
+  end
+end
+
+* R to S
+let start = 10.09u
+foreach old fbk
+  meas tran open_at when on_$old=$&vh fall=1 td=$&start
+  foreach new az smp
+    meas tran close_at when on_$new=$&vh rise=1 td=$&start
+    let bbm_min = min(bbm_min, close_at - open_at)
+  end
+end
+
+* top plate before bottom plate, az before smp, as S ends
+meas tran az_open   when v(az)=$&vh  fall=1 td=1.09u
+meas tran smp_open  when v(smp)=$&vh fall=1 td=1.09u
 
 * slowest 10-90 edge of every driver output
 let edge_max = 0
@@ -117,18 +172,17 @@ end
 
 meas tran supply_avg avg i(Vddcg) from=100n to=10.1u
 
-let gap_ns           = 1e9 * (en_rise - en_fall)
-let en_e_lead_ns     = 1e9 * (en_fall - ene_fall)
+let gap_ns            = 1e9 * (en_rise - en_fall)
+let en_e_lead_ns      = 1e9 * (en_fall - ene_fall)
 let en_e_rise_lead_ns = 1e9 * (en_rise - ene_rise)
-let en_e_delay_ns    = 1e9 * (ene_fall - clk_edge)
-let strobe_start_ns  = 1e9 * (stb_rise - en_fall)
-let strobe_end_ns    = 1e9 * (en_rise - stb_fall)
-let strobe_width_ns  = 1e9 * (stb_fall - stb_rise)
-let bbm_fbk_smp_ns   = 1e9 * min(smp_on1 - fbk_off1, fbk_on1 - smp_off1)
-let bbm_c1x_c1v_ns   = 1e9 * min(c1v_on1 - c1x_off1, c1x_on1 - c1v_off1)
-let bbm_c2x_c2v_ns   = 1e9 * min(c2x_on1 - c2v_off1, c2v_on1 - c2x_off1)
-let edge_max_ns      = 1e9 * edge_max
-let supply_ua        = -1e6 * supply_avg
+let en_e_delay_ns     = 1e9 * (ene_fall - clk_edge)
+let strobe_start_ns   = 1e9 * (stb_rise - en_fall)
+let strobe_end_ns     = 1e9 * (ene_rise - stb_fall)
+let strobe_width_ns   = 1e9 * (stb_fall - stb_rise)
+let az_lead_ns        = 1e9 * (smp_open - az_open)
+let bbm_min_ns        = 1e9 * bbm_min
+let edge_max_ns       = 1e9 * edge_max
+let supply_ua         = -1e6 * supply_avg
 
 echo "gap_ns = $&gap_ns"
 echo "strobe_start_ns = $&strobe_start_ns"
@@ -137,9 +191,8 @@ echo "strobe_width_ns = $&strobe_width_ns"
 echo "en_e_lead_ns = $&en_e_lead_ns"
 echo "en_e_rise_lead_ns = $&en_e_rise_lead_ns"
 echo "en_e_delay_ns = $&en_e_delay_ns"
-echo "bbm_fbk_smp_ns = $&bbm_fbk_smp_ns"
-echo "bbm_c1x_c1v_ns = $&bbm_c1x_c1v_ns"
-echo "bbm_c2x_c2v_ns = $&bbm_c2x_c2v_ns"
+echo "az_lead_ns = $&az_lead_ns"
+echo "bbm_min_ns = $&bbm_min_ns"
 echo "edge_max_ns = $&edge_max_ns"
 echo "supply_ua = $&supply_ua"
 .endc

@@ -4,7 +4,7 @@ ALFRIC sequencer in d_cosim: digit patterns, reset and code read-back
 * logic_cosim.sp  Sequencer digit patterns and reset in d_cosim
 * =============================================================================
 
-.model alfric_seq_cosim d_cosim simulation="$ROOT/build/cosim/alfric_cosim.so" delay=5n
+.model alfric_seq_cosim d_cosim simulation="$ROOT/build/cosim/alfric_cosim.so" delay=0.5n
 
 * -----------------------------------------------------------------------------
 * Supply and clock

@@ -6,7 +6,7 @@ power supply power over whole conversions
 * Two whole conversions after reset, input at Vcm + 0.1 V.  Reference
 * currents are printed apart; they are not supply power.
 
-.model alfric_seq_cosim d_cosim simulation="$ROOT/build/cosim/alfric_cosim.so" delay=5n
+.model alfric_seq_cosim d_cosim simulation="$ROOT/build/cosim/alfric_cosim.so" delay=0.5n
 .include $ROOT/benches/tb_alfric.spi
 .param vinput=0.9
 .save v(valid) v(sup) i(vsup) i(vrh) i(vcm) i(vrl)

@@ -23,8 +23,8 @@ Xbuf_lo    lo    vss vss vdd vdd lo_buf    sky130_fd_sc_hd__buf_1
 Abridge_in [clk_buf rst_n_buf hi_buf lo_buf] [clk_d rst_n_d hi_d lo_d] alfric_logic_in
 
 * alfric_seq_cosim is defined by the including deck, because the library
-* path depends on the run folder. Its 5 ns delay holds every select change
-* inside the non-overlap gap, after the switch enables have fallen.
+* path depends on the run folder. Its 0.5 ns delay is a kit flip-flop's
+* clock-to-output; the clock generator retimes the selects in its own gap.
 Acosim [lo_d hi_d rst_n_d clk_d]
 + [valid_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 +  sel_b_d sel_a_d sel_f_d sel_s_d] alfric_seq_cosim

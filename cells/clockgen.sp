@@ -1,227 +1,204 @@
 * ==========================================================================
-* clockgen.sp  Non-overlap generator and MDAC switch drivers
+* clockgen.sp  Non-overlap generator, select retiming and switch drivers
 * ==========================================================================
 
 .subckt clockgen vdd vss clk sel_s sel_f sel_a sel_b az az_b smp smp_b fbk fbk_b c1o c1o_b c1v c1v_b c1x c1x_b c2o c2o_b c2v c2v_b c2x c2x_b pa pa_b pb pb_b strobe
 
 * ---------------------------------------------------------------- clock input
-XMck1p     clk_n       clk         vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMck1n     clk_n       clk         vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMckp      clk_n       clk         vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMckn      clk_n       clk         vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* ---------------------------------------------------------------- gap delay line
-* Two RC stages on poly and MIM set the gap, because their spread over
-* corners is far below that of an inverter chain. Small inverters keep
-* the crowbar current low on the slow RC edges.
-XMgd1p     gd1_drv     clk_n       vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMgd1n     gd1_drv     clk_n       vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XRgd1      gd1_drv     gd1         vss  sky130_fd_pr__res_high_po w=0.35 l=43  $ about 43 kOhm
-XCgd1      gd1         vss  sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ about 250 fF, 7 ns with Rgd1
-XMgd2p     gd2_drv     gd1         vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMgd2n     gd2_drv     gd1         vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XRgd2      gd2_drv     gd2         vss  sky130_fd_pr__res_high_po w=0.35 l=43
-XCgd2      gd2         vss  sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-XMgd3p     clk_late    gd2         vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMgd3n     clk_late    gd2         vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* ---------------------------------------------------------------- gap ramp
+* One RC ramp times the gap from the rising edge. The falling edge discharges
+* it at once, so the generator has no slow node after that edge.
+XMrcp      ramp_top    clk_n       vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XRramp     ramp_top    ramp        vss  sky130_fd_pr__res_high_po w=0.35 l=80  $ about 80 kOhm
+XCramp     ramp        vss  sky130_fd_pr__cap_mim_m3_1 w=11 l=11  $ about 250 fF, 20 ns with Rramp
+XMrcn      ramp        clk_n       vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+* The strobe ends where the ramp crosses mid-supply. The gap ends a second,
+* shorter ramp later, which also starts on that crossing and resets at once.
+XMslp      strobe_ok   ramp        vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMsln      strobe_ok   ramp        vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMgrp      tail_top    strobe_ok   vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XRtail     tail_top    tail        vss  sky130_fd_pr__res_high_po w=0.35 l=40  $ about 40 kOhm
+XCtail     tail        vss  sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ about 130 fF, 5 ns with Rtail
+XMgrn      tail        strobe_ok   vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMghp      gap_on      tail        vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMghn      gap_on      tail        vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
-* ---------------------------------------------------------------- gap request
-* High from the rising clock edge until the delayed clock arrives
-XMgrpa     mgr_s       clk_n       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMgrpb     gap_req     clk_late    mgr_s       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMgrna     gap_req     clk_n       vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMgrnb     gap_req     clk_late    vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMgrip     gap_req_n   gap_req     vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMgrin     gap_req_n   gap_req     vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+* ---------------------------------------------------------------- enables
+* en_e falls one gate after the rising edge; en follows it through the RC
+* lead on both edges, so top-plate switches open first and close first.
+XMeepa     en_e        clk         vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMeepb     en_e        gap_on      vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMeena     en_e        clk         mee_s       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMeenb     mee_s       gap_on      vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMeeip     en_e_n      en_e        vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMeein     en_e_n      en_e        vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XRlead     en_e_n      lead        vss  sky130_fd_pr__res_high_po w=0.35 l=20  $ about 20 kOhm, 1 ns with 70 fF
+XClead     lead        vss  sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ about 70 fF
+XMenp      en          lead        vdd         vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMenn      en          lead        vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
-* ---------------------------------------------------------------- non-overlap latch
-XMlepa     mle_s       gap_req     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMlepb     en_raw      strobe_fb   mle_s       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMlena     en_raw      gap_req     vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMlenb     en_raw      strobe_fb   vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMlspa     mls_s       gap_req_n   vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMlspb     strobe_raw  en_fb       mls_s       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMlsna     strobe_raw  gap_req_n   vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMlsnb     strobe_raw  en_fb       vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+* ---------------------------------------------------------------- strobe
+* Starts one more RC lead after en has opened the bottom-plate switches
+XRsdel     lead        strobe_lead vss  sky130_fd_pr__res_high_po w=0.35 l=30  $ about 30 kOhm
+XCsdel     strobe_lead vss  sky130_fd_pr__cap_mim_m3_1 w=6 l=6  $ about 70 fF
+XMsnpa     strobe_n    strobe_lead vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMsnpb     strobe_n    strobe_ok   vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMsnna     strobe_n    strobe_lead msn_s       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMsnnb     msn_s       strobe_ok   vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMsbp      strobe      strobe_n    vdd         vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMsbn      strobe      strobe_n    vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
-* ---------------------------------------------------------------- early enable lead
-* en trails en_e by this delay on both edges, so the top-plate switches
-* open first and close no later than the bottom-plate switches
-XMDen1p    den_drv     en_raw      vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMDen1n    den_drv     en_raw      vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XRDen      den_drv     den_rc      vss  sky130_fd_pr__res_high_po w=0.35 l=20  $ about 20 kOhm, 1 ns with 70 fF
-XCDen      den_rc      vss  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-XMDen2p    en_mid      den_rc      vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMDen2n    en_mid      den_rc      vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+* ---------------------------------------------------------------- select retiming
+* Each select passes a clocked inverter that is open while the clock is low
+* and while the strobe is high, and holds from the rising edge to the strobe.
+* A select change after the edge therefore reaches the decode only after
+* every enable has fallen. The clock-low opening defines the state at the
+* operating point. The small input inverter keeps the select behind the
+* clock, so a select that arrives with the edge is still held.
 
-* ---------------------------------------------------------------- strobe leading non-overlap
-XMDsl1p    dsl_drv     en_mid      vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMDsl1n    dsl_drv     en_mid      vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XRDsl      dsl_drv     dsl_rc      vss  sky130_fd_pr__res_high_po w=0.35 l=40  $ about 40 kOhm, 2 ns with 100 fF
-XCDsl      dsl_rc      vss  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMDsl2p    en_fb       dsl_rc      vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMDsl2n    en_fb       dsl_rc      vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMisp      sel_s_n     sel_s       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMisn      sel_s_n     sel_s       vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMlspa     mls_p       sel_s_n     vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlspb     phase_s     clk         mls_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlspc     phase_s     strobe_n    mls_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlsna     phase_s     clk_n       mls_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlsnb     phase_s     strobe      mls_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlsnc     mls_n       sel_s_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* ---------------------------------------------------------------- strobe trailing non-overlap
-XMDst1p    dst_drv     strobe_raw  vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMDst1n    dst_drv     strobe_raw  vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XRDst      dst_drv     dst_rc      vss  sky130_fd_pr__res_high_po w=0.35 l=40
-XCDst      dst_rc      vss  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XMDst2p    strobe_fb   dst_rc      vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
-XMDst2n    strobe_fb   dst_rc      vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMifp      sel_f_n     sel_f       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMifn      sel_f_n     sel_f       vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMlfpa     mlf_p       sel_f_n     vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlfpb     phase_f     clk         mlf_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlfpc     phase_f     strobe_n    mlf_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlfna     phase_f     clk_n       mlf_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlfnb     phase_f     strobe      mlf_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlfnc     mlf_n       sel_f_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* ---------------------------------------------------------------- enable buffers
-XMee1p     en_e_n      en_raw      vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMee1n     en_e_n      en_raw      vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMee2p     en_e        en_e_n      vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMee2n     en_e        en_e_n      vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMen1p     en_n        en_mid      vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMen1n     en_n        en_mid      vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMen2p     en          en_n        vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMen2n     en          en_n        vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMiap      sel_a_n     sel_a       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMian      sel_a_n     sel_a       vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMlapa     mla_p       sel_a_n     vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlapb     phase_a     clk         mla_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlapc     phase_a     strobe_n    mla_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlana     phase_a     clk_n       mla_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlanb     phase_a     strobe      mla_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlanc     mla_n       sel_a_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* ---------------------------------------------------------------- strobe driver
-* Drives the clock inputs of both comparators
-XMsb1p     strobe_n    strobe_raw  vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMsb1n     strobe_n    strobe_raw  vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMsb2p     strobe      strobe_n    vdd         vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-XMsb2n     strobe      strobe_n    vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-
-* ---------------------------------------------------------------- select decode
-XMfbpa     mfb_s       sel_f       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMfbpb     sel_fb_n    sel_b       mfb_s       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMfbna     sel_fb_n    sel_f       vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMfbnb     sel_fb_n    sel_b       vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMfapa     mfa_s       sel_f       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMfapb     sel_fa_n    sel_a       mfa_s       vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMfana     sel_fa_n    sel_f       vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMfanb     sel_fa_n    sel_a       vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMsbnp     sel_b_n     sel_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMsbnn     sel_b_n     sel_b       vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMibp      sel_b_n     sel_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMibn      sel_b_n     sel_b       vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
+XMlbpa     mlb_p       sel_b_n     vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlbpb     phase_b     clk         mlb_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlbpc     phase_b     strobe_n    mlb_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlbna     phase_b     clk_n       mlb_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlbnb     phase_b     strobe      mlb_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlbnc     mlb_n       sel_b_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------- switch drivers
-* Output inverters at 1/2 um give 0.65 ns edges into 40 fF at ss_cold.
-* fbk, c1x and c2x are gated by the buffered output of their partner switch,
-* so each one closes only after the partner has opened.
+* 40 fF a gate. fbk, c1x and c2x wait for their partner switch to open.
 
-* az = sel_s & en_e
-XMazpa     az_n        sel_s       vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMazpb     az_n        en_e        vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMazna     az_n        sel_s       maz_s       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMaznb     maz_s       en_e        vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMazd1p    az          az_n        vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMazd1n    az          az_n        vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMazd2p    az_b        az          vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMazd2n    az_b        az          vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* az = s & en_e
+XMazpa     az_b        phase_s     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMazpb     az_b        en_e        vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMazna     az_b        phase_s     maz_s       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMaznb     maz_s       en_e        vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMazip     az          az_b        vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMazin     az          az_b        vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* smp = sel_s & en
-XMsmppa    smp_n       sel_s       vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMsmppb    smp_n       en          vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMsmpna    smp_n       sel_s       msmp_s      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMsmpnb    msmp_s      en          vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMsmpd1p   smp         smp_n       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMsmpd1n   smp         smp_n       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMsmpd2p   smp_b       smp         vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMsmpd2n   smp_b       smp         vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* smp = s & en
+XMsmppa    smp_b       phase_s     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMsmppb    smp_b       en          vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMsmpna    smp_b       phase_s     msmp_s      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMsmpnb    msmp_s      en          vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMsmpip    smp         smp_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMsmpin    smp         smp_b       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* fbk = !sel_s & !smp
-XMfbkpa    mfbk_s      sel_s       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMfbkpb    fbk_raw     smp         mfbk_s      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMfbkna    fbk_raw     sel_s       vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMfbknb    fbk_raw     smp         vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMfbkd1p   fbk_b       fbk_raw     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMfbkd1n   fbk_b       fbk_raw     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMfbkd2p   fbk         fbk_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMfbkd2n   fbk         fbk_b       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* fbk = !s & !smp
+XMfbkpa    mfbk_s      phase_s     vdd         vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMfbkpb    fbk         smp         mfbk_s      vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMfbkna    fbk         phase_s     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMfbknb    fbk         smp         vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMfbkip    fbk_b       fbk         vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMfbkin    fbk_b       fbk         vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* c1o = (sel_f | sel_b) & en
-XMc1opa    mc1o_s      sel_fb_n    vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc1opb    c1o_raw     en_n        mc1o_s      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc1ona    c1o_raw     sel_fb_n    vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc1onb    c1o_raw     en_n        vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc1od1p   c1o_b       c1o_raw     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc1od1n   c1o_b       c1o_raw     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMc1od2p   c1o         c1o_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc1od2n   c1o         c1o_b       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* c1o = (f | b) & en
+XMc1opa    c1o_b       en          vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc1opb    mc1o_p      phase_f     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc1opc    c1o_b       phase_b     mc1o_p      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc1ona    mc1o_n      phase_f     vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc1onb    mc1o_n      phase_b     vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc1onc    c1o_b       en          mc1o_n      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc1oip    c1o         c1o_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc1oin    c1o         c1o_b       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* c1v = sel_b & en_e
-XMc1vpa    c1v_n       sel_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMc1vpb    c1v_n       en_e        vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMc1vna    c1v_n       sel_b       mc1v_s      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMc1vnb    mc1v_s      en_e        vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMc1vd1p   c1v         c1v_n       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc1vd1n   c1v         c1v_n       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMc1vd2p   c1v_b       c1v         vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc1vd2n   c1v_b       c1v         vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* c1v = b & en_e
+XMc1vpa    c1v_b       phase_b     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc1vpb    c1v_b       en_e        vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc1vna    c1v_b       phase_b     mc1v_s      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc1vnb    mc1v_s      en_e        vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc1vip    c1v         c1v_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc1vin    c1v         c1v_b       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* c1x = !sel_b & !c1v & !(sel_a & !en_e)
-* C1's top leaves X at the early enable as A ends, before pa lets go of its
-* bottom plate, so the sub-DAC switch's charge stays off the summing node.
-* Three PMOS in series at 3 um keep the rising edge near the two-input one.
-XMc1xpa    mc1x_s      sel_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XMc1xpb    mc1x_t      c1v         mc1x_s      vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XMc1xpc    c1x_raw     sel_a       mc1x_t      vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XMc1xpd    c1x_raw     en_e_n      mc1x_t      vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XMc1xna    c1x_raw     sel_b       vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc1xnb    c1x_raw     c1v         vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc1xnc    c1x_raw     sel_a       mc1x_n      vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc1xnd    mc1x_n      en_e_n      vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc1xd1p   c1x_b       c1x_raw     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc1xd1n   c1x_b       c1x_raw     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMc1xd2p   c1x         c1x_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc1xd2n   c1x         c1x_b       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* c1x = !b & !c1v & !(a & !en_e)
+* C1's top leaves X with en_e as A ends, before pa lets go of its bottom
+* plate, so the sub-DAC switch's charge stays off the summing node.
+XMc1xpa    mc1x_s      phase_b     vdd         vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMc1xpb    mc1x_t      c1v         mc1x_s      vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMc1xpc    c1x         phase_a     mc1x_t      vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMc1xpd    c1x         en_e_n      mc1x_t      vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMc1xna    c1x         phase_b     vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMc1xnb    c1x         c1v         vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
+XMc1xnc    c1x         phase_a     mc1x_n      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMc1xnd    mc1x_n      en_e_n      vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMc1xip    c1x_b       c1x         vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc1xin    c1x_b       c1x         vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* c2o = (sel_f | sel_a) & en
-XMc2opa    mc2o_s      sel_fa_n    vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc2opb    c2o_raw     en_n        mc2o_s      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc2ona    c2o_raw     sel_fa_n    vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc2onb    c2o_raw     en_n        vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc2od1p   c2o_b       c2o_raw     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc2od1n   c2o_b       c2o_raw     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMc2od2p   c2o         c2o_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc2od2n   c2o         c2o_b       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* c2o = (f | a) & en
+XMc2opa    c2o_b       en          vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2opb    mc2o_p      phase_f     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2opc    c2o_b       phase_a     mc2o_p      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2ona    mc2o_n      phase_f     vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2onb    mc2o_n      phase_a     vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2onc    c2o_b       en          mc2o_n      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2oip    c2o         c2o_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2oin    c2o         c2o_b       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* c2v = (sel_f | sel_a) & en_e
-XMc2vpa    mc2v_s      sel_fa_n    vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc2vpb    c2v_raw     en_e_n      mc2v_s      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc2vna    c2v_raw     sel_fa_n    vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc2vnb    c2v_raw     en_e_n      vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc2vd1p   c2v_b       c2v_raw     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc2vd1n   c2v_b       c2v_raw     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMc2vd2p   c2v         c2v_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc2vd2n   c2v         c2v_b       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* c2v = (f | a) & en_e
+XMc2vpa    c2v_b       en_e        vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2vpb    mc2v_p      phase_f     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2vpc    c2v_b       phase_a     mc2v_p      vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2vna    mc2v_n      phase_f     vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2vnb    mc2v_n      phase_a     vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2vnc    c2v_b       en_e        mc2v_n      vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2vip    c2v         c2v_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2vin    c2v         c2v_b       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* c2x = sel_b & en_e & !c2v
-* C2's top is on X only inside B, from the early enable on, so it leaves X
-* before pb lets go of its bottom plate.
-XMc2xpa    mc2x_s      sel_b_n     vdd         vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XMc2xpb    mc2x_t      c2v         mc2x_s      vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XMc2xpc    c2x_raw     en_e_n      mc2x_t      vdd  sky130_fd_pr__pfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
-XMc2xna    c2x_raw     sel_b_n     vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc2xnb    c2x_raw     c2v         vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc2xnc    c2x_raw     en_e_n      vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
-XMc2xd1p   c2x_b       c2x_raw     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc2xd1n   c2x_b       c2x_raw     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMc2xd2p   c2x         c2x_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMc2xd2n   c2x         c2x_b       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* c2x = b & en_e & !c2v
+XMc2xpa    c2x_b       phase_b     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2xpb    c2x_b       en_e        vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2xpc    c2x_b       c2v_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2xna    c2x_b       phase_b     mc2x_s      vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XMc2xnb    mc2x_s      en_e        mc2x_t      vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XMc2xnc    mc2x_t      c2v_b       vss         vss  sky130_fd_pr__nfet_01v8 w=3    l=0.15 ad=0.87   as=0.87   pd=6.58  ps=6.58
+XMc2xip    c2x         c2x_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMc2xin    c2x         c2x_b       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* pa = sel_a & en
-XMpapa     pa_n        sel_a       vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMpapb     pa_n        en          vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMpana     pa_n        sel_a       mpa_s       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMpanb     mpa_s       en          vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMpad1p    pa          pa_n        vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMpad1n    pa          pa_n        vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMpad2p    pa_b        pa          vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMpad2n    pa_b        pa          vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* pa = a & en
+XMpapa     pa_b        phase_a     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMpapb     pa_b        en          vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMpana     pa_b        phase_a     mpa_s       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMpanb     mpa_s       en          vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMpaip     pa          pa_b        vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMpain     pa          pa_b        vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* pb = sel_b & en
-XMpbpa     pb_n        sel_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMpbpb     pb_n        en          vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMpbna     pb_n        sel_b       mpb_s       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMpbnb     mpb_s       en          vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMpbd1p    pb          pb_n        vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMpbd1n    pb          pb_n        vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMpbd2p    pb_b        pb          vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
-XMpbd2n    pb_b        pb          vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+* pb = b & en
+XMpbpa     pb_b        phase_b     vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMpbpb     pb_b        en          vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMpbna     pb_b        phase_b     mpb_s       vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMpbnb     mpb_s       en          vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMpbip     pb          pb_b        vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+XMpbin     pb          pb_b        vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------- wiring
 Cwen      en        vss  10f  $ enable route along the drivers
