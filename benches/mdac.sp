@@ -21,17 +21,17 @@ Rin   ins vin 100
 Cin   vin 0 10p
 
 * ---------------------------------------------------------------- clock and phase selects
-* Phases S F A B repeat every 4 us; selects follow each rising edge by 5 ns,
+* Phases S F A B repeat every 4 us; selects follow each rising edge by 0.5 ns,
 * as the sequencer's do through d_cosim.
 Vclk  clks  0 pulse(0 {vdd} 0.5u 1n 1n 0.499u 1u)
 Rclk  clks  clk 50
-Vsels ss    0 pulse(0 {vdd} 0.505u 1n 1n 0.999u 4u)
+Vsels ss    0 pulse(0 {vdd} 0.5005u 1n 1n 0.999u 4u)
 Rsels ss    sel_s 100
-Vself sf    0 pulse(0 {vdd} 1.505u 1n 1n 0.999u 4u)
+Vself sf    0 pulse(0 {vdd} 1.5005u 1n 1n 0.999u 4u)
 Rself sf    sel_f 100
-Vsela sa    0 pulse(0 {vdd} 2.505u 1n 1n 0.999u 4u)
+Vsela sa    0 pulse(0 {vdd} 2.5005u 1n 1n 0.999u 4u)
 Rsela sa    sel_a 100
-Vselb sb    0 pulse(0 {vdd} 3.505u 1n 1n 0.999u 4u)
+Vselb sb    0 pulse(0 {vdd} 3.5005u 1n 1n 0.999u 4u)
 Rselb sb    sel_b 100
 Csels sel_s 0 5f
 Cself sel_f 0 5f

@@ -14,7 +14,7 @@ settle residue step settling in the amplify phases
 
 .include $ROOT/benches/tb_core.spi
 .options klu reltol=1e-4 vntol=1e-7 abstol=1e-13
-.param sel_delay=5n
+.param sel_delay=0.5n
 
 * ---------------------------------------------------------------- input at Vcm
 Vin   ins 0 0.8
