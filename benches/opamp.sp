@@ -1,162 +1,157 @@
-ALFRIC op-amp design bench
-* ---------------------------------------------------------------------------
-* opamp.sp  Op-amp design bench: gain, GBW, phase margin, slew
-* ---------------------------------------------------------------------------
+ALFRIC op-amp gain over the output swing at three trim codes
+* ============================================================================
+* opamp.sp  open-loop gain of the op-amp with its trim pair
+* ============================================================================
+*
+* Every instance has its own bias block and an auxiliary pair driven as the
+* ladder drives it at the centre code (0) and the end codes (+15 and -16).
+* The DC servo closes the loop at DC only and holds the output at its level
+* whatever the input offset that the trim code sets, so the source at the
+* inverting input sees the open-loop gain.
 
-.param vcm     = 0.8
+.param vcm = 0.8
 
 * ---------------------------------------------------------------- supplies
-Vsup   vdd   0   {vdd}
-Vgnd   vss   0   0
-Vcm    cmsrc 0   {vcm}
-Rcm    cmsrc cm  100
-Ccm    cm    0   100p
+Vsup   vdd   0     {vdd}
+Vcm    cmsrc 0     {vcm}
+Rcm    cmsrc cm    100
+Ccm    cm    0     100p
 
-* ---------------------------------------------------------------- open loop, DC servo sets the output level
-* The 1 GOhm and 1 F pair closes the loop at DC only, so the source at inn sees the open-loop gain.
-.subckt olbench vdd vss cm out level=0.8
-Ib    vdd   b     10u
-X1    vdd vss cm in out fp fn b opamp
-Efb   srv   0     vol='v(out) - level + 0.8'
-Rbrk  srv   in     1e9
-Cbrk  in    ac    1
-Vac   ac    0     dc 0 ac 1
-Cl    out   0     1.5p
-Ifp   fp    0     15u
-Ifn   fn    0     15u
+* ---------------------------------------------------------------- open loop with trim pair
+.subckt olbench vdd cm out level=0.8 trim=0.003125
+Xbias  vdd   0     iba   ibt   bias
+Xamp   vdd   0     cm    in    out   fp    fn    iba   ibt   opamp
+Xtrim  vdd   0     vtp   vtn   fp    fn    iba   trimdac
+Vtp    vtp   cm    {trim/2}
+Vtn    vtn   cm    {-trim/2}
+Efb    srv   0     vol='0.8 + 1000*(v(out) - level)'
+Rbrk   srv   in    1e9
+Cbrk   in    ac    1
+Vac    ac    0     dc 0 ac 1
+Cl     out   0     1.5p
 .ends olbench
 
-X1a   vdd vss cm out1a olbench level=0.30
-X1b   vdd vss cm out1b olbench level=0.55
-X1    vdd vss cm out1  olbench level=0.80
-X1d   vdd vss cm out1d olbench level=1.05
-X1e   vdd vss cm out1e olbench level=1.30
-
-* ---------------------------------------------------------------- sampling, beta 1
-* auto-zero switch about 1 kOhm, 2 pF of Cf and C1 to the input source, 2 pF load
-Ib2    vdd   b2    10u
-X2     vdd vss cm in2 out2 fp2 fn2 b2 opamp
-Rsw2   out2  x2    1k
-Cs2    x2    cm    2p
-Cp2    x2    0     0.2p
-Rbrk2  x2    in2    1e9
-Cbrk2  in2   ac2   1
-Vac2   ac2   0     dc 0 ac 1
-Cl2    out2  0     2p
-Ifp2   fp2   0     15u
-Ifn2   fn2   0     15u
-
-* ---------------------------------------------------------------- flip, beta 0.9
-Ib3    vdd   b3    10u
-X3     vdd vss cm in3 out3 fp3 fn3 b3 opamp
-Cf3    out3  x3    2p
-Cp3    x3    0     0.2p
-Rdc3   out3  x3    1e12
-Efb3   srv3  0     vol='v(out3)'
-Rbrk3  srv3  in3    1e9
-Cbrk3  in3   ac3   1
-Vac3   ac3   0     dc 0 ac 1
-Cl3    out3  0     1.3p
-Ifp3   fp3   0     15u
-Ifn3   fn3   0     15u
-
-* ---------------------------------------------------------------- amplify, beta 0.45
-Ib4    vdd   b4    10u
-X4     vdd vss cm in4 out4 fp4 fn4 b4 opamp
-Cf4    out4  x4    1p
-Ci4    x4    cm    1p
-Cp4    x4    0     0.2p
-Rdc4   out4  x4    1e12
-Efb4   srv4  0     vol='v(out4)'
-Rbrk4  srv4  in4    1e9
-Cbrk4  in4   ac4   1
-Vac4   ac4   0     dc 0 ac 1
-Cl4    out4  0     1.5p
-Ifp4   fp4   0     15u
-Ifn4   fn4   0     15u
-
-* ---------------------------------------------------------------- amplify transient, 0.5 V residue steps
-* C1 bottom plate steps 0.25 V, so the output moves 0.5 V
-Ib5    vdd   b5    10u
-X5     vdd vss cm x5 out5 fp5 fn5 b5 opamp
-Cf5    out5  x5    1p
-Ci5    x5    d5    1p
-Cp5    x5    0     0.2p
-Rdc5   out5  x5    1e12
-Vst5   st5   0     pwl(0 0.925 1u 0.925 1.002u 0.675 2u 0.675 2.002u 0.925 3u 0.925)
-Rst5   st5   d5    100
-Cl5    out5  0     1.5p
-Ifp5   fp5   0     15u
-Ifn5   fn5   0     15u
+Xc0a   vdd cm oc0a   olbench level=0.30 trim=0.003125
+Xc0b   vdd cm oc0b   olbench level=0.55 trim=0.003125
+Xc0c   vdd cm oc0c   olbench level=0.80 trim=0.003125
+Xc0d   vdd cm oc0d   olbench level=1.05 trim=0.003125
+Xc0e   vdd cm oc0e   olbench level=1.30 trim=0.003125
+Xp15a  vdd cm op15a  olbench level=0.30 trim=0.096875
+Xp15b  vdd cm op15b  olbench level=0.55 trim=0.096875
+Xp15c  vdd cm op15c  olbench level=0.80 trim=0.096875
+Xp15d  vdd cm op15d  olbench level=1.05 trim=0.096875
+Xp15e  vdd cm op15e  olbench level=1.30 trim=0.096875
+Xm16a  vdd cm om16a  olbench level=0.30 trim=-0.096875
+Xm16b  vdd cm om16b  olbench level=0.55 trim=-0.096875
+Xm16c  vdd cm om16c  olbench level=0.80 trim=-0.096875
+Xm16d  vdd cm om16d  olbench level=1.05 trim=-0.096875
+Xm16e  vdd cm om16e  olbench level=1.30 trim=-0.096875
 
 .control
 set num_threads=1
-save v(out1) v(out2) v(x2) v(in2) v(out3) v(x3) v(in3) v(out4) v(x4) v(in4) v(out5) i(vsup) v(x1.x1.tail) v(out1a) v(out1b) v(out1d) v(out1e) v(x1a.in) v(x1b.in) v(x1.in) v(x1d.in) v(x1e.in)
+save v(oc0a) v(oc0b) v(oc0c) v(oc0d) v(oc0e) v(op15a) v(op15b) v(op15c) v(op15d) v(op15e)
++ v(om16a) v(om16b) v(om16c) v(om16d) v(om16e)
++ v(xc0a.in) v(xc0b.in) v(xc0c.in) v(xc0d.in) v(xc0e.in) v(xp15a.in) v(xp15b.in) v(xp15c.in)
++ v(xp15d.in) v(xp15e.in) v(xm16a.in) v(xm16b.in) v(xm16c.in) v(xm16d.in) v(xm16e.in) i(vsup)
 
-* loop figures at mid-scale
+* ---------------------------------------------------------------- operating point
 op
-let idd = -1e6*i(vsup)/9
+let idd = -1e6*i(vsup)/15
 echo supply_ua = $&idd
-echo tail_v = $&v(x1.x1.tail)
-echo out_dc_v = $&v(out1)
 
-ac dec 20 0.1 1g
-let adb0p30 = db(v(out1a)/v(x1a.in))
-let adb0p55 = db(v(out1b)/v(x1b.in))
-let adb0p80 = db(v(out1)/v(x1.in))
-let adb1p05 = db(v(out1d)/v(x1d.in))
-let adb1p30 = db(v(out1e)/v(x1e.in))
-meas ac gain_db_out0p30 find adb0p30 at=0.1
-meas ac gain_db_out0p55 find adb0p55 at=0.1
-meas ac gain_db_out0p80 find adb0p80 at=0.1
-meas ac gain_db_out1p05 find adb1p05 at=0.1
-meas ac gain_db_out1p30 find adb1p30 at=0.1
-let aol = v(out1)/v(x1.in)
-meas ac ugf_hz when vdb(out1)=0 cross=1
-let at1m = mag(aol)
-meas ac aol_at_1mhz find at1m at=1e6
-echo gbw_mhz = $&aol_at_1mhz
-let tsample = -v(x2)/v(in2)
-let tflip   = -v(x3)/v(in3)
-let tamp    = -v(x4)/v(in4)
-let tsample_db = db(tsample)
-let tflip_db   = db(tflip)
-let tamp_db    = db(tamp)
-let tsample_ph = 180/pi*cph(tsample)
-let tflip_ph   = 180/pi*cph(tflip)
-let tamp_ph    = 180/pi*cph(tamp)
-meas ac fc_sample when tsample_db=0 cross=1
-meas ac fc_flip   when tflip_db=0 cross=1
-meas ac fc_amp    when tamp_db=0 cross=1
-meas ac ph_sample find tsample_ph when tsample_db=0 cross=1
-meas ac ph_flip   find tflip_ph   when tflip_db=0 cross=1
-meas ac ph_amp    find tamp_ph    when tamp_db=0 cross=1
-let pm_sample_deg = 180 + ph_sample
-let pm_flip_deg   = 180 + ph_flip
-let pm_amp_deg    = 180 + ph_amp
-let fc_amp_mhz    = fc_amp/1e6
-let fc_sample_mhz = fc_sample/1e6
-echo pm_sample_deg = $&pm_sample_deg
-echo pm_flip_deg = $&pm_flip_deg
-echo pm_amp_deg = $&pm_amp_deg
-echo fc_sample_mhz = $&fc_sample_mhz
-echo fc_amp_mhz = $&fc_amp_mhz
-
-* slew and settling of the amplify step
-tran 2n 3u
-let dout = deriv(v(out5))/1e6
-meas tran slew_up_vus   max dout from=2u to=2.3u
-let ndout = -dout
-meas tran slew_down_vus max ndout from=1u to=1.3u
-meas tran vend_up   find v(out5) at=2.94u
-meas tran vend_down find v(out5) at=1.94u
-let errup = abs(v(out5) - vend_up)
-let errdn = abs(v(out5) - vend_down)
-meas tran tsettle_up   when errup=1e-4 fall=last from=2u to=2.94u
-meas tran tsettle_down when errdn=1e-4 fall=last from=1u to=1.94u
-let settle_up_ns   = (tsettle_up - 2u)*1e9
-let settle_down_ns = (tsettle_down - 1u)*1e9
-echo settle_up_ns = $&settle_up_ns
-echo settle_down_ns = $&settle_down_ns
+* ---------------------------------------------------------------- open-loop gain
+ac dec 10 1 10
+let gain_min_db = 1000
+let gain = db(v(oc0a)/v(xc0a.in))
+let gain_centre_0p30_db = gain[0]
+echo "gain_centre_0p30_db = $&gain_centre_0p30_db"
+if gain_centre_0p30_db < gain_min_db
+  let gain_min_db = gain_centre_0p30_db
+end
+let gain = db(v(oc0b)/v(xc0b.in))
+let gain_centre_0p55_db = gain[0]
+echo "gain_centre_0p55_db = $&gain_centre_0p55_db"
+if gain_centre_0p55_db < gain_min_db
+  let gain_min_db = gain_centre_0p55_db
+end
+let gain = db(v(oc0c)/v(xc0c.in))
+let gain_centre_0p80_db = gain[0]
+echo "gain_centre_0p80_db = $&gain_centre_0p80_db"
+if gain_centre_0p80_db < gain_min_db
+  let gain_min_db = gain_centre_0p80_db
+end
+let gain = db(v(oc0d)/v(xc0d.in))
+let gain_centre_1p05_db = gain[0]
+echo "gain_centre_1p05_db = $&gain_centre_1p05_db"
+if gain_centre_1p05_db < gain_min_db
+  let gain_min_db = gain_centre_1p05_db
+end
+let gain = db(v(oc0e)/v(xc0e.in))
+let gain_centre_1p30_db = gain[0]
+echo "gain_centre_1p30_db = $&gain_centre_1p30_db"
+if gain_centre_1p30_db < gain_min_db
+  let gain_min_db = gain_centre_1p30_db
+end
+let gain = db(v(op15a)/v(xp15a.in))
+let gain_p15_0p30_db = gain[0]
+echo "gain_p15_0p30_db = $&gain_p15_0p30_db"
+if gain_p15_0p30_db < gain_min_db
+  let gain_min_db = gain_p15_0p30_db
+end
+let gain = db(v(op15b)/v(xp15b.in))
+let gain_p15_0p55_db = gain[0]
+echo "gain_p15_0p55_db = $&gain_p15_0p55_db"
+if gain_p15_0p55_db < gain_min_db
+  let gain_min_db = gain_p15_0p55_db
+end
+let gain = db(v(op15c)/v(xp15c.in))
+let gain_p15_0p80_db = gain[0]
+echo "gain_p15_0p80_db = $&gain_p15_0p80_db"
+if gain_p15_0p80_db < gain_min_db
+  let gain_min_db = gain_p15_0p80_db
+end
+let gain = db(v(op15d)/v(xp15d.in))
+let gain_p15_1p05_db = gain[0]
+echo "gain_p15_1p05_db = $&gain_p15_1p05_db"
+if gain_p15_1p05_db < gain_min_db
+  let gain_min_db = gain_p15_1p05_db
+end
+let gain = db(v(op15e)/v(xp15e.in))
+let gain_p15_1p30_db = gain[0]
+echo "gain_p15_1p30_db = $&gain_p15_1p30_db"
+if gain_p15_1p30_db < gain_min_db
+  let gain_min_db = gain_p15_1p30_db
+end
+let gain = db(v(om16a)/v(xm16a.in))
+let gain_m16_0p30_db = gain[0]
+echo "gain_m16_0p30_db = $&gain_m16_0p30_db"
+if gain_m16_0p30_db < gain_min_db
+  let gain_min_db = gain_m16_0p30_db
+end
+let gain = db(v(om16b)/v(xm16b.in))
+let gain_m16_0p55_db = gain[0]
+echo "gain_m16_0p55_db = $&gain_m16_0p55_db"
+if gain_m16_0p55_db < gain_min_db
+  let gain_min_db = gain_m16_0p55_db
+end
+let gain = db(v(om16c)/v(xm16c.in))
+let gain_m16_0p80_db = gain[0]
+echo "gain_m16_0p80_db = $&gain_m16_0p80_db"
+if gain_m16_0p80_db < gain_min_db
+  let gain_min_db = gain_m16_0p80_db
+end
+let gain = db(v(om16d)/v(xm16d.in))
+let gain_m16_1p05_db = gain[0]
+echo "gain_m16_1p05_db = $&gain_m16_1p05_db"
+if gain_m16_1p05_db < gain_min_db
+  let gain_min_db = gain_m16_1p05_db
+end
+let gain = db(v(om16e)/v(xm16e.in))
+let gain_m16_1p30_db = gain[0]
+echo "gain_m16_1p30_db = $&gain_m16_1p30_db"
+if gain_m16_1p30_db < gain_min_db
+  let gain_min_db = gain_m16_1p30_db
+end
+echo "gain_min_db = $&gain_min_db"
 .endc
 .end

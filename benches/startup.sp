@@ -21,8 +21,8 @@ Rvtn   cm    vtn   20k
 X1     vdd vss ibamp ibtrim bias
 Vpamp  ibamp  ibamp_load  0
 Vptrim ibtrim ibtrim_load 0
-X2     vdd vss inp out out foldp foldn ibamp_load opamp
-X3     vdd vss vtp vtn foldp foldn ibtrim_load trimdac
+X2     vdd vss inp out out foldp foldn ibamp_load ibtrim_load opamp
+X3     vdd vss vtp vtn foldp foldn ibamp_load trimdac
 Cl     out   0     2p
 
 .control

@@ -10,8 +10,10 @@
 + c2o c2o_b c2v c2v_b c2x c2x_b
 
 * ---------------------------------------------------------------- amplifier
-Xamp  vdd vss vcmf x out foldp foldn ibias opamp
-Xtrim vdd vss vtp vtn foldp foldn ib_trim trimdac
+* Both pair tails mirror the op-amp's tail diode on ibias; ib_trim feeds its
+* cascode and folding references.
+Xamp  vdd vss vcmf x out foldp foldn ibias ib_trim opamp
+Xtrim vdd vss vtp vtn foldp foldn ibias trimdac
 
 * ---------------------------------------------------------------- capacitors
 * 250 fF units: 2 fF/um2 on (w + 0.15 um) x (l + 0.15 um), top plate (c0) on

@@ -1,49 +1,48 @@
-* ---------------------------------------------------------------------------
+* ==========================================================================
 * trimdac.sp  Auxiliary-pair offset trim into the folding nodes
-* ---------------------------------------------------------------------------
+* ==========================================================================
 
-.subckt trimdac vdd vss vtp vtn foldp foldn ibias
+.subckt trimdac vdd vss vtp vtn foldp foldn tailgate
 
-* ---------------------------------------------------------------- bias input
-* same 10 uA diode as the op-amp, so the tail tracks the input pair tail
-XMB1  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB3  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB4  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ------------------------------------------------------------------ auxiliary pair tail
+XMTP1    atailp   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTP2    atailp   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTP3    atailp   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTP4    atailp   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTP5    atailp   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTP6    atailp   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTP7    atailp   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTP8    atailp   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTP9    atailp   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTP10   atailp   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTP11   atailp   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTP12   atailp   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTN1    atailn   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTN2    atailn   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTN3    atailn   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTN4    atailn   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTN5    atailn   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTN6    atailn   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTN7    atailn   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTN8    atailn   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTN9    atailn   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTN10   atailn   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTN11   atailn   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTN12   atailn   tailgate vss      vss  sky130_fd_pr__nfet_01v8      w=8     l=2    ad=2.32   as=2.32   pd=16.58  ps=16.58
 
-* ---------------------------------------------------------------- tail
-* 30 uA, twelve units, as the input pair
-XMT1  atail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT2  atail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT3  atail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT4  atail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT5  atail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT6  atail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT7  atail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT8  atail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT9  atail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT10 atail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT11 atail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT12 atail ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ------------------------------------------------------------------ auxiliary pair
+XMAP1    foldp    vtp      atailp   vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMAP2    foldp    vtp      atailp   vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMAP3    foldp    vtp      atailp   vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMAP4    foldp    vtp      atailp   vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMAN1    foldn    vtn      atailn   vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMAN2    foldn    vtn      atailn   vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMAN3    foldn    vtn      atailn   vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMAN4    foldn    vtn      atailn   vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
+XRD      atailp   atailn   vss  sky130_fd_pr__res_high_po w=1.41 l=14
 
-* ---------------------------------------------------------------- auxiliary pair
-* A full copy of the input pair, drains on the folding nodes themselves.
-* In closed loop the input pair unbalances by exactly vtp - vtn, whatever the
-* compression, because both pairs carry the same currents at the same drain
-* voltages. A scaled replica with a folded load and a 1:4 mirror lost 1.7% of
-* the step to the swing of its own drains, which left the range under 12 LSB.
-XMAP1 foldp vtp   atail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAP2 foldp vtp   atail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAP3 foldp vtp   atail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAP4 foldp vtp   atail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAN1 foldn vtn   atail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAN2 foldn vtn   atail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAN3 foldn vtn   atail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMAN4 foldn vtn   atail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ---------------------------------------------------------------- wiring
-* estimated routing to the op-amp folding nodes
-Cwfoldp foldp vss 10f
-Cwfoldn foldn vss 10f
+* ------------------------------------------------------------------ wiring
+Cwfoldp  foldp    vss      10f
+Cwfoldn  foldn    vss      10f
 
 .ends trimdac
