@@ -50,27 +50,27 @@ XRD      tailp    tailn    vss  sky130_fd_pr__res_high_po w=1.41 l=14
 * ------------------------------------------------------------------ cascode and folding references
 XMR      ibref    ibref    vss      vss  sky130_fd_pr__nfet_01v8      w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58
 XMBP     vbp      ibref    vss      vss  sky130_fd_pr__nfet_01v8      w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58
-XMPB     vbp      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
+XMPB     vbp      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58
 XMBC     vbpc     ibref    vss      vss  sky130_fd_pr__nfet_01v8      w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58
 XMPC     vbpc     vbpc     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMPN     vbnc     vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      w=16    l=1    ad=4.64   as=4.64   pd=32.58  ps=32.58
-XMNC     vbnc     vbnc     vss      vss  sky130_fd_pr__nfet_01v8      w=1     l=3    ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMPN     vbnc     vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58
+XMNC     vbnc     vbnc     vss      vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1    ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * ------------------------------------------------------------------ folding branches
-XMFP     foldp    vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      w=256   l=1    ad=74.24  as=74.24  pd=512.6  ps=512.6
-XMFN     foldn    vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      w=256   l=1    ad=74.24  as=74.24  pd=512.6  ps=512.6
+XMFP     foldp    vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      w=256   l=2    ad=74.24  as=74.24  pd=512.6  ps=512.6
+XMFN     foldn    vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      w=256   l=2    ad=74.24  as=74.24  pd=512.6  ps=512.6
 XMCP     out1     vbpc     foldp    vdd  sky130_fd_pr__pfet_01v8_lvt  w=64    l=1    ad=18.56  as=18.56  pd=128.6  ps=128.6
 XMCN     mirr     vbpc     foldn    vdd  sky130_fd_pr__pfet_01v8_lvt  w=64    l=1    ad=18.56  as=18.56  pd=128.6  ps=128.6
 
 * ------------------------------------------------------------------ bottom mirror
-XMNCP    out1     vbnc     srcp     vss  sky130_fd_pr__nfet_01v8      w=32    l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58
-XMNCN    mirr     vbnc     srcn     vss  sky130_fd_pr__nfet_01v8      w=32    l=1    ad=9.28   as=9.28   pd=64.58  ps=64.58
-XMNMP    srcp     mirr     vss      vss  sky130_fd_pr__nfet_01v8      w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58
-XMNMN    srcn     mirr     vss      vss  sky130_fd_pr__nfet_01v8      w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58
+XMNCP    out1     vbnc     srcp     vss  sky130_fd_pr__nfet_01v8      w=48    l=1    ad=13.92  as=13.92  pd=96.58  ps=96.58
+XMNCN    mirr     vbnc     srcn     vss  sky130_fd_pr__nfet_01v8      w=48    l=1    ad=13.92  as=13.92  pd=96.58  ps=96.58
+XMNMP    srcp     mirr     vss      vss  sky130_fd_pr__nfet_01v8      w=64    l=2    ad=18.56  as=18.56  pd=128.6  ps=128.6
+XMNMN    srcn     mirr     vss      vss  sky130_fd_pr__nfet_01v8      w=64    l=2    ad=18.56  as=18.56  pd=128.6  ps=128.6
 
 * ------------------------------------------------------------------ output stage
 XMO      out      out1     vss      vss  sky130_fd_pr__nfet_01v8      w=48    l=1    ad=13.92  as=13.92  pd=96.58  ps=96.58
-XMOL     out      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      w=96    l=1    ad=27.84  as=27.84  pd=192.6  ps=192.6
+XMOL     out      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      w=96    l=2    ad=27.84  as=27.84  pd=192.6  ps=192.6
 
 * ------------------------------------------------------------------ compensation
 XCC1     comp     out      sky130_fd_pr__cap_mim_m3_1 w=25 l=25
