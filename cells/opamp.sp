@@ -45,7 +45,7 @@ XMIN1    foldn    inn      tailn    vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=
 XMIN2    foldn    inn      tailn    vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMIN3    foldn    inn      tailn    vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMIN4    foldn    inn      tailn    vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
-XRD      tailp    tailn    vss  sky130_fd_pr__res_high_po w=1.41 l=14
+XRD      tailp    tailn    vss  sky130_fd_pr__res_high_po w=1.41 l=20
 
 * ------------------------------------------------------------------ cascode and folding references
 XMR      ibref    ibref    vss      vss  sky130_fd_pr__nfet_01v8      w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58

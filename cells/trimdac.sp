@@ -39,7 +39,7 @@ XMAN1    foldn    vtn      atailn   vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=
 XMAN2    foldn    vtn      atailn   vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMAN3    foldn    vtn      atailn   vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMAN4    foldn    vtn      atailn   vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=1    ad=2.32   as=2.32   pd=16.58  ps=16.58
-XRD      atailp   atailn   vss  sky130_fd_pr__res_high_po w=1.41 l=14
+XRD      atailp   atailn   vss  sky130_fd_pr__res_high_po w=1.41 l=20
 
 * ------------------------------------------------------------------ wiring
 Cwfoldp  foldp    vss      10f
