@@ -189,8 +189,8 @@ foreach code 1 2 3
   end
 
   * ------------------------------------------------------------ folding headroom
-  * Operating point in the amplify configuration: the smaller folding source
-  * against the input tail plus the larger side of the auxiliary pair.
+  * Operating point in the amplify configuration. The smaller folding source
+  * is compared with the input tail plus the larger side of the auxiliary pair.
   let index = $code - 1
   let crossing_amplify[index] = crossing
   op
