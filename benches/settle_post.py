@@ -24,9 +24,9 @@ def settle_ns(times, residue, start):
     return 1e9 * measure.settle_time(times, residue, start, start + PHASE - EARLY, TOLERANCE)
 
 
-def level(times, residue, start, expected, what):
+def level(times, residue, start, expected, what, tolerance):
     value = measure.sample(times, residue, start + PHASE - EARLY)
-    if abs(value - expected) > 0.1:
+    if abs(value - expected) > tolerance:
         raise measure.MeasureError(f"{what} at {start:g} s ends at {value:+.3f} V, "
                                    f"not {expected:+.1f} V")
     return value
@@ -38,9 +38,11 @@ def main():
     residue = [row[1] - row[3] for row in rows]
     worst_step = worst_kick = 0.0
     for code, rising, held, falling in FRAMES:
-        level(times, residue, rising, 0.5, "the rising step")
-        level(times, residue, held, 0.5, "the held residue")
-        level(times, residue, falling, -0.5, "the falling step")
+        level(times, residue, rising, 0.5, "the rising step", 0.1)
+        level(times, residue, falling, -0.5, "the falling step", 0.1)
+        # C2 was not auto-zeroed, so the held residue carries the op-amp's
+        # offset with the trim shift, up to about 0.15 V at an end code.
+        level(times, residue, held, 0.5, "the held residue", 0.25)
         step = max(settle_ns(times, residue, rising), settle_ns(times, residue, falling))
         kick = settle_ns(times, residue, held)
         print(f"step_{code}_ns = {step:.1f}")
