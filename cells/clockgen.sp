@@ -52,47 +52,56 @@ XMsbp      strobe      strobe_n    vdd         vdd  sky130_fd_pr__pfet_01v8 w=4 
 XMsbn      strobe      strobe_n    vss         vss  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 
 * ---------------------------------------------------------------- select retiming
-* Each select passes a clocked inverter that is open while the clock is low
-* and while the strobe is high, and holds from the rising edge to the strobe.
-* A select change after the edge therefore reaches the decode only after
-* every enable has fallen. The clock-low opening defines the state at the
-* operating point. The small input inverter keeps the select behind the
-* clock, so a select that arrives with the edge is still held.
+* Each select passes a clocked inverter that is open while the clock is low,
+* and in the gap from the end of the strobe until en rises. It holds from the
+* rising edge on, so a select that changes after the edge reaches the decode
+* only after every enable has fallen and the comparators have decided, and no
+* switch moves during the strobe. The clock-low opening defines the state at
+* the operating point. The small input inverter keeps a select that arrives
+* with the edge behind the clock.
 
 XMisp      sel_s_n     sel_s       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMisn      sel_s_n     sel_s       vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMlspa     mls_p       sel_s_n     vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlspb     phase_s     clk         mls_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlspc     phase_s     strobe_n    mls_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlspc     phase_s     strobe_ok   mls_q       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlspd     mls_q       en          mls_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlsne     mls_m       en_e_n      mls_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlsna     phase_s     clk_n       mls_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlsnb     phase_s     strobe      mls_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlsnb     phase_s     tail        mls_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlsnc     mls_n       sel_s_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 XMifp      sel_f_n     sel_f       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMifn      sel_f_n     sel_f       vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMlfpa     mlf_p       sel_f_n     vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlfpb     phase_f     clk         mlf_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlfpc     phase_f     strobe_n    mlf_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlfpc     phase_f     strobe_ok   mlf_q       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlfpd     mlf_q       en          mlf_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlfne     mlf_m       en_e_n      mlf_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlfna     phase_f     clk_n       mlf_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlfnb     phase_f     strobe      mlf_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlfnb     phase_f     tail        mlf_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlfnc     mlf_n       sel_f_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 XMiap      sel_a_n     sel_a       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMian      sel_a_n     sel_a       vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMlapa     mla_p       sel_a_n     vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlapb     phase_a     clk         mla_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlapc     phase_a     strobe_n    mla_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlapc     phase_a     strobe_ok   mla_q       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlapd     mla_q       en          mla_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlane     mla_m       en_e_n      mla_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlana     phase_a     clk_n       mla_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlanb     phase_a     strobe      mla_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlanb     phase_a     tail        mla_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlanc     mla_n       sel_a_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 XMibp      sel_b_n     sel_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMibn      sel_b_n     sel_b       vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMlbpa     mlb_p       sel_b_n     vdd         vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlbpb     phase_b     clk         mlb_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlbpc     phase_b     strobe_n    mlb_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlbpc     phase_b     strobe_ok   mlb_q       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlbpd     mlb_q       en          mlb_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlbne     mlb_m       en_e_n      mlb_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlbna     phase_b     clk_n       mlb_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlbnb     phase_b     strobe      mlb_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlbnb     phase_b     tail        mlb_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlbnc     mlb_n       sel_b_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------- switch drivers
