@@ -66,9 +66,9 @@ XMlspa     mls_p       sel_s_n     vdd         vdd  sky130_fd_pr__pfet_01v8 w=1 
 XMlspb     phase_s     clk         mls_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlspc     phase_s     strobe_ok   mls_q       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlspd     mls_q       en          mls_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlsne     mls_m       en_e_n      mls_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlsna     phase_s     clk_n       mls_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlsnb     phase_s     tail        mls_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlsne     mls_m       en_e_n      mls_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlsnc     mls_n       sel_s_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 XMifp      sel_f_n     sel_f       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -77,9 +77,9 @@ XMlfpa     mlf_p       sel_f_n     vdd         vdd  sky130_fd_pr__pfet_01v8 w=1 
 XMlfpb     phase_f     clk         mlf_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlfpc     phase_f     strobe_ok   mlf_q       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlfpd     mlf_q       en          mlf_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlfne     mlf_m       en_e_n      mlf_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlfna     phase_f     clk_n       mlf_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlfnb     phase_f     tail        mlf_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlfne     mlf_m       en_e_n      mlf_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlfnc     mlf_n       sel_f_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 XMiap      sel_a_n     sel_a       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -88,9 +88,9 @@ XMlapa     mla_p       sel_a_n     vdd         vdd  sky130_fd_pr__pfet_01v8 w=1 
 XMlapb     phase_a     clk         mla_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlapc     phase_a     strobe_ok   mla_q       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlapd     mla_q       en          mla_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlane     mla_m       en_e_n      mla_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlana     phase_a     clk_n       mla_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlanb     phase_a     tail        mla_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlane     mla_m       en_e_n      mla_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlanc     mla_n       sel_a_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 XMibp      sel_b_n     sel_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -99,9 +99,9 @@ XMlbpa     mlb_p       sel_b_n     vdd         vdd  sky130_fd_pr__pfet_01v8 w=1 
 XMlbpb     phase_b     clk         mlb_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlbpc     phase_b     strobe_ok   mlb_q       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlbpd     mlb_q       en          mlb_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlbne     mlb_m       en_e_n      mlb_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlbna     phase_b     clk_n       mlb_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlbnb     phase_b     tail        mlb_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlbne     mlb_m       en_e_n      mlb_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlbnc     mlb_n       sel_b_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * ---------------------------------------------------------------- switch drivers
