@@ -14,16 +14,17 @@ start-up, the logic's sequences and the run time of the sign-off). Later
 readings of the plan against the specification found R9 to R12 in the trim
 DAC and the tester's search, and R15 to R17 in the changed trim scheme,
 search and budgets. R13 was found while R9 to R12 were fixed, and R14 came
-from the first runs of the whole converter in CI. No case of the reviews was
+from the first runs of the whole converter in CI. No case of those reviews was
 simulated at the time.
 
-The sign-off run now holds the dc bench at every corner, the power bench at
-tt, the startup bench at every corner and the Icarus reset test of the
-sequencer. Its conversion, power, bias start-up and logic reset rows were met
-in the last run. The mdac, settle, loop, trimdac and trim benches exist but
-are not in the sign-off run yet. They come with the step of the architecture
-in which the residue amplifier and trim benches run at every corner, and
-their rows stand in signoff/pending until then.
+The fourth review read the first converter on transistors as netlists and
+waveforms at every corner and found R18 to R28.
+
+The sign-off run now holds the dc bench, the settle, loop, trimdac, opamp,
+ladder, comparator, clockgen and startup benches at every corner, the power
+bench at tt and the Icarus reset test of the sequencer. The mdac and trim
+benches with their mismatch samples are not in it yet, and their rows stand
+in signoff/pending.
 
 2 Findings
 ----------
@@ -61,19 +62,16 @@ that now covers each case, or the step that brings it.
      - The top plates return to the vcm pin on their own net, the + input
        takes vcm through an RC filter (vcmf), and the references are driven
        through 100 Ohm with 100 pF.
-     - The settle and loop benches, which contain the reference network and
-       the separate nets. They are not in the sign-off run yet and come with
-       the residue amplifier and trim benches. An earlier version of both
-       was run before.
+     - The settle and loop benches at every corner, which contain the
+       reference network and the separate nets.
    * - R2
      - The drawn core had no port to the folding nodes, so the trim DAC
        could not move the offset.
      - high
      - The trim DAC sits in mdac_core beside the input pair and drives foldp
        and foldn.
-     - The trimdac bench on the schematic, which is not in the sign-off run
-       yet and comes with the residue amplifier and trim benches. The
-       extracted core comes with the layout, which is not built.
+     - The trimdac bench on the schematic at every corner. The extracted
+       core comes with the layout, which is not built.
    * - R3
      - A replica driven by one 125 mV ladder unit compressed, so the trim
        step followed process and temperature.
@@ -81,9 +79,7 @@ that now covers each case, or the step that brings it.
      - Superseded by R9, R10 and R13. The trim now applies a ladder tap
        voltage to an auxiliary pair equal to the input pair.
      - The trim_range and trim_step rows of the trimdac bench at every
-       corner. The bench is not in the sign-off run yet and comes with the
-       residue amplifier and trim benches. An earlier version was run
-       before.
+       corner.
    * - R4
      - A binary search at one input stops up to a whole step from the
        transition.
@@ -95,25 +91,22 @@ that now covers each case, or the step that brings it.
      - Unit tests of the procedure on a converter model check the search
        input, the majority vote, an offset exactly between two trim levels
        and garbled read-backs. The trim bench on transistors is not in the
-       sign-off run yet and comes with the residue amplifier and trim
-       benches.
+       sign-off run yet and comes with the mismatch rows.
    * - R5
      - The op-amp offset refers to the input as 63/128, not 1/2.
      - medium
      - A trim step is 6.25 mV at the op-amp input.
-     - The factor is part of the trim DAC's design. The trimdac bench, which
-       scales its sweep by 63/128, and the trim bench's confirmation of the
-       factor from conversions at two codes are not in the sign-off run yet.
-       Both come with the residue amplifier and trim benches.
+     - The trimdac bench, which scales its sweep by 63/128, at every corner.
+       The trim bench's confirmation of the factor from conversions at two
+       codes is not in the sign-off run yet and comes with the mismatch
+       rows.
    * - R6
      - Probing at vfb alone missed the flip and sampling loops.
      - medium
      - Only the output stage drives out, and every feedback and load
        connection is on vfb.
      - The loop bench, which breaks out from vfb in the sampling, flip and
-       amplify configurations. It is not in the sign-off run yet and comes
-       with the residue amplifier and trim benches. An earlier version was
-       run before.
+       amplify configurations at three trim codes and every corner.
    * - R7
      - The sign-off run would have taken about 80 minutes.
      - medium
@@ -139,10 +132,7 @@ that now covers each case, or the step that brings it.
        Vcm), which drives the auxiliary pair, so the pair's offset is a
        constant that trimming removes. The trim rows run with four mismatch
        samples at every corner.
-     - The trimdac bench with its mismatch samples. It is not in the
-       sign-off run yet and comes with the residue amplifier and trim
-       benches. An earlier version was run before, and the trim step over
-       the samples stays open.
+     - The trimdac bench with its four mismatch samples at every corner.
    * - R10
      - Equal trim currents give unequal offset steps over +-97 mV, because
        the input pair's gm falls as it unbalances.
@@ -150,9 +140,7 @@ that now covers each case, or the step that brings it.
      - The auxiliary pair equals the input pair in device, size and tail
        current. The input pair then carries the opposite imbalance, and the
        shift equals the tap voltage at every code.
-     - Every step of the trimdac bench at every corner. The bench is not in
-       the sign-off run yet and comes with the residue amplifier and trim
-       benches. An earlier version was run before.
+     - Every step of the trimdac bench at every corner.
    * - R11
      - A good die with +10 LSB of offset reads about 138 at the first trial,
        outside codes 120 to 135, and the search aborted.
@@ -162,7 +150,7 @@ that now covers each case, or the step that brings it.
      - Unit tests of the procedure on a converter model with offsets near
        +12 and -12 LSB and codes at both edges of the window. The two
        transistor searches that stand for die offsets of +11 and -11 LSB are
-       not built yet and come with the residue amplifier and trim benches.
+       not built yet and come with the mismatch rows.
    * - R12
      - The trim polarity and the side on which the search ends were not
        defined, which can add a whole step of error.
@@ -178,9 +166,7 @@ that now covers each case, or the step that brings it.
        where every step must lie within 3.3% of the mean.
      - high
      - The steps come from one resistor string, one tap a step.
-     - The trimdac bench with its mismatch samples. It is not in the
-       sign-off run yet and comes with the residue amplifier and trim
-       benches. An earlier version was run before.
+     - The trimdac bench with its four mismatch samples at every corner.
    * - R14
      - The first runs of the whole converter passed CI's limit of
        120 minutes. The budget of 20 s a conversion had no measurement
@@ -213,10 +199,9 @@ that now covers each case, or the step that brings it.
      - The op-amp has 86 dB or more at ss_hot with the auxiliary pair, and
        the doubling, settling and loop figures are taken at an end trim code
        as well as the centre.
-     - The mdac, settle and loop benches at the centre and end trim codes.
-       They are not in the sign-off run yet and come with the residue
-       amplifier and trim benches. Earlier versions were run at the centre
-       code only.
+     - The settle and loop benches at the centre and end trim codes at
+       every corner, and the opamp bench's gain at both end codes. The mdac
+       bench at the end codes comes with the mismatch rows.
    * - R17
      - The offset read from one conversion cannot see the last comparator's
        offset, which moves the mid-scale transition by up to 0.12 LSB at the
@@ -226,5 +211,109 @@ that now covers each case, or the step that brings it.
        transition with four more conversions that bisect 0.15 LSB either
        side, within the same session.
      - The trim bench with its mismatch samples. It is not in the sign-off
-       run yet and comes with the residue amplifier and trim benches. An
-       earlier version was run before.
+       run yet and comes with the mismatch rows. An earlier version was run
+       before.
+   * - R18
+     - At ss_cold with code +15 the 97 mV trim voltage split the input pair
+       2.3 to 16.2 uA, its transconductance fell to 0.54 of balanced and
+       the loop's unity-gain frequency to half. The tail plus the auxiliary
+       pair's high side exceeded the folding source, and settling took 770
+       to 860 ns at the end codes.
+     - high
+     - Both pairs are degenerated alike by a resistor between the two
+       halves of a split tail, and the folding sources carry about 2.5
+       times the tail.
+     - The loop bench at every corner prints gm_ratio (amplify unity-gain
+       frequency at either end code against the centre, 0.894 at worst at
+       ss_cold) and fold_ratio (1.47 at worst at ss_cold, code +15). The
+       settle bench holds its steps at codes 0, +15 and -16 at every corner.
+   * - R19
+     - The vcm filter (1.5 us) let the input gates kick vcmf in every
+       phase, which crept into the residue for the whole phase and stood
+       behind the failing reset check.
+     - high
+     - One 12.5 kOhm res_high_po with the 7.5 pF capacitor, 73 to 121 ns
+       over the corners.
+     - The ladder bench prints vcmf_tau_ns at every corner. The loop bench
+       measures the margin with the new filter at every corner and code.
+       ``make reset-check`` was run again; its result is in the README.
+   * - R20
+     - The two tails had separate diodes and small units, and the fine
+       ladder units mismatched by about 0.95%. Four samples gave a largest
+       step of 0.817 to 0.880 LSB against 0.8.
+     - high
+     - Both tails take their gate from one diode fed by one bias output,
+       all units w=8 l=2 in one array, and each fine ladder unit is four
+       unit resistors.
+     - The trimdac bench with four samples at every corner (trim_step and
+       trim_range rows).
+   * - R21
+     - The comparator's SR latch had no defined state at the operating
+       point (q = qb = 0.9 V at tt), and KLU aborted on it.
+     - high
+     - A slow idle clear sets q low after about 4 us without a decision, so
+       the operating point has one solution.
+     - The comparator bench prints q_op and qb_op at every corner, and
+       every converter row starts from that operating point.
+   * - R22
+     - The trim tree measured 368 kOhm a gate at ss_cold, and the folding
+       collapse kicked vtp - vtn by two thirds of a step.
+     - medium
+     - A split LVT tree (PMOS above vcm, NMOS below) and 2 pF on each of
+       vtp and vtn.
+     - The ladder bench prints the tree's worst source impedance at every
+       corner (tree_kohm), and the settle and trimdac benches run codes
+       +15 and -16 at every corner.
+   * - R23
+     - With the selects a flip-flop's 0.5 ns after the edge, pa and pb
+       pulsed and c1o and c2o stayed closed into the next phase.
+     - high
+     - The clock generator retimes the selects in a latch that opens only
+       after the strobe has ended, and the sequencer model's delay is
+       0.5 ns.
+     - The clockgen bench with the selects 0.5 ns after the edge prints
+       bbm_min_ns at every corner, and the dc bench converts with the
+       0.5 ns model at every corner.
+   * - R24
+     - At code -16 and 0.3 V out the gain was 83.6 dB at ss_hot against
+       86 dB.
+     - medium
+     - LVT cascodes, a wider bottom mirror with a short cascode-bias
+       diode, and folding sources at l=2.
+     - The opamp bench prints gain_min_db over 0.3 to 1.3 V at codes 0, +15
+       and -16 at every corner (90.0 dB at ss_hot, 86.0 dB at ff_hot). The
+       mdac bench at both end codes comes with the mismatch rows.
+   * - R25
+     - A conversion cost 38 to 43 s of CPU, 45% of it in the clock
+       generator's RC delays, which switched on both clock edges.
+     - high (for CI)
+     - A clock generator whose delays start on the rising edge alone and
+       reset at once on the falling edge, and a trim tree of 75 MOS
+       instead of 144.
+     - The CPU of one conversion (``make``) and the time of ``.ci/run``,
+       recorded in the README. The 20 s budget is not met and stands in
+       signoff/pending with its attempts.
+   * - R26
+     - The capacitor that starts sampling joins vout at its old sub-DAC
+       level and kicks vout by 339 mV.
+     - low
+     - None needed; the worst case is measured.
+     - The settle bench holds +0.5 V in B while C1 joins vout from VRL, at
+       codes 0, +15 and -16 at every corner (kick figures).
+   * - R27
+     - Codes read low toward the bottom of the range, from the half-step
+       band of the trim and a gain error of about 0.5 LSB from the ladder
+       current through the 100 Ohm reference sources.
+     - low
+     - The ladder draws 8.3 to 10.9 uA. The datasheet will state the gain
+       error against the reference source impedance, and the model takes
+       the reference levels at the pins.
+     - The dc bench at every corner. The model's agreement row is not built.
+   * - R28
+     - The trim search out-voted a read-back 3 codes off instead of
+       aborting, so a flaky read-back could set the trim.
+     - medium
+     - A decision whose conversions differ by more than 2 codes aborts the
+       search and restores the trim pins.
+     - Unit tests of the procedure assert the abort for spreads of 3 to 7
+       codes and the vote for 1 and 2 (``make test-unit``, run in CI).

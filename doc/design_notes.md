@@ -12,13 +12,23 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 2. **Kickback on the thresholds.** Each comparator sees vout on one input and a ladder tap on the other, and the StrongARM's kickback moved the high-impedance tap. The thresholds are decoupled with about 2 pF each, which settles the tap in 22 ns.
 3. **Sub-DAC too slow at mid-rail.** A transmission gate passing Vcm (0.8 V) at 1.62 V has both devices near threshold, and the bottom plate of C1 or C2 did not reach the reference within the amplify phase. Each reference level now has its own switch with LVT devices, sized for the mid-rail level.
 4. **Trim step tied to the replica's offset.** With the replica driven by a fixed 10 mV, its own offset scales every trim step (about 10% a millivolt), and equal unit currents give unequal offset steps as the input pair unbalances. The trim bits now select the replica's input voltage, vtp - vtn = (2c + 1) x 3.125 mV, from taps of the reference ladder through a 32:1 transmission-gate tree, and the replica drives the folding branches through fixed 1:4 mirrors. The replica's offset becomes a constant that the trim removes, and its curvature follows the input pair's.
-5. **Clock forwarded from the sequencer.** A phase clock forwarded by the logic arrived after the phase selects and raced them in clockgen. The clock generator takes the clock from the pin's buffer instead, and the d_cosim model has 5 ns of delay, which places the select changes inside the non-overlap gap.
+5. **Clock forwarded from the sequencer.** A phase clock forwarded by the logic arrived after the phase selects and raced them in clockgen. The clock generator takes the clock from the pin's buffer instead. The d_cosim model then had 5 ns of delay, which placed the select changes inside the non-overlap gap, until item 21 replaced that reliance with retiming in the clock generator.
 6. **Comparator strobe race.** At an input of 1.26 V the high comparator decided correctly and then flipped as the strobe fell, which gave code 151 for an input that should give 245 (dc bench at tt). The tail switch and the reset PMOS shared the strobe, so for a moment both conducted with the regeneration nodes at mid-rail. An internal delay chain now gates the tail with the strobe AND its delayed copy and the reset with the strobe OR its delayed copy, so the tail is off before reset starts and reset ends before the tail turns on.
 7. **Start-up pull-up stops ngspice at ss_cold.** A single 0.42 x 20 um PMOS as the bias start-up pull-up falls in a kit bin whose pclm is negative at ss and -40 C; ngspice stops with a fatal parameter error and every bench that holds the bias fails there. Two 0.42 x 10 um devices in series now stand for it.
 8. **MDAC switches open at ss_cold.** At 1.62 V and -40 C the settle bench's residue crept by tens of millivolts a microsecond and the doubling error reached 78% (sign-off run on the committed design). A standard transmission gate passing 0.8 V there measures 83 kOhm, and 780 kOhm at 1.05 V, since both devices sit at threshold. The MDAC core's switches are now LVT on both sides, 2/4 um at the summing node (6 kOhm) and 4/8 um on the bottom plates (2.5 kOhm at worst); settling at ss_cold went to 393 ns.
 9. **Sub-DAC charge on the summing node.** The doubling error through C2 was 0.94% at tt while that through C1 was 0.007% (mdac bench, 2 samples). At the end of each amplify phase the sub-DAC switch opened the bottom plate of the transferring capacitor with the normal enable, while its top plate stayed on the summing node until the next phase select arrived 5 ns later. The sub-DAC switch's channel charge moved that bottom plate by about 50 mV and the residue held on Cf took a share of it. C1's and C2's summing-node switches now open with the early enable as their amplify phase ends, before the bottom plate is let go, and C2's closes with the early enable in B. The C2 doubling error went to 0.027 to 0.042% at tt, ss_cold and ff_hot (mdac bench, 2 samples each).
 10. **Trim step over mismatch samples.** With the ladder-driven replica the nominal step is 0.786 LSB, but over 4 mismatch samples at tt the largest step was 0.817 to 0.880 LSB against 0.8 (trimdac bench with four mismatch samples in two earlier sign-off runs). Printing each step against its ladder level step showed three causes. The two tails had separate references and small units, so their currents differed by a few percent and so did the two pairs' curves. A mismatch current between the two folding sources must be carried by the two pairs, which then sit at different points of their curves: in the nominal trimdac bench at tt a planted 0.5 uA at one folding node tilted the step from 0.971 to 1.027 times its level step across the codes (1 uA: 0.944 to 1.056). The fine ladder units spread the level steps by about +-1.6%. Two further attempts were measured and not taken in. Tail units 8/4 on the op-amp's reference diode for both tails, folding sources at W/L 32 and l=2, and fine ladder units of four unit resistors each gave 0.798 to 0.809 LSB over the 4 samples, but the larger tail devices lowered the phase margin at ss_cold from 66.9 to 63.4 deg and slowed settling there from 393 to 535 ns (loop and settle benches). With 4/2 tail units the phase margin (66.0 deg) and settling (386 ns) came back, but the step was 0.803 to 0.815 LSB and the range fell to 11.96 LSB at one sample. The committed design is unchanged and the row stays open in signoff/pending.
 11. **Op-amp reference kicked after an input below VRL.** In `make reset-check` the conversion after an input of 0.1 V gives the clean code 216, but its offset read from the digits and last residue is 0.085 LSB above that of the clean conversion of the same input. Scratch runs at tt with the reset check's deck and stimulus traced it. The offset of that input moved by at most 0.005 LSB after inputs of codes 5, 40 and 251, by -0.021 LSB after an input above VRH and by +0.085 LSB after each of two inputs below VRL. Below VRL the residue leaves the op-amp's range and, against a clean conversion, the summing node ends 280 mV and the input pair's tail 190 mV higher. When cycle 0 of the next conversion pulls them back, vcmf, the op-amp's + input behind the 1.5 us vcm filter, is knocked 1.1 mV low (most likely through the gate capacitance of the + input devices) and recovers with the filter's time constant. Auto-zero stores the offset while vcmf is still 0.2 to 0.4 mV low, and the rest of the recovery shows in the residue. Not fixed yet: a switch that bypasses the filter resistors early in cycle 0, or a shorter filter, are the candidates, each to be weighed against what the filter keeps off the + input. The check stays failing and listed.
+12. **Input pair halved at an end trim code.** At code +15 or -16 the input pair carries 97 mV of imbalance, and the first op-amp, biased near weak inversion, kept 0.54 of its balanced transconductance at ss_cold, so settling reached 770 to 860 ns. More overdrive alone reached only 0.71 and left the tail node under 0.1 V at code -16. Each pair's tail is now split in two halves with a res_high_po between the two source nodes, which carries no current at balance and so costs no headroom. The input and auxiliary pairs are degenerated alike. The loop bench gives gm_ratio 0.894 at ss_cold and 0.94 to 0.97 elsewhere, against 0.8.
+13. **Folding sources starved by the tail and the auxiliary pair.** The tail plus the auxiliary pair's high side (34.7 uA) exceeded the folding source (29.7 uA) at ss_cold, foldp collapsed and the residue overshot by 190 mV. The folding sources are now 16 times a w=16 l=2 reference, about 142 uA a side at tt, and the loop bench prints fold_ratio, 1.47 at worst (ss_cold, code +15) against 1.3.
+14. **Gain lost to the cascodes.** The first redesign had 74 to 79 dB at tt, because the standard PMOS cascodes (Vth about 1.07 V at l=1) pushed the folding sources into triode with 0.15 V across them. The cascodes and their bias diode are now LVT. At the hot corners the gain then fell to 70 to 75 dB, because the long cascode-bias diode of the bottom mirror rose with temperature and left the mirror 15 to 50 kOhm of output resistance. A narrow short diode, a wider mirror and wider cascodes give 90.0 dB at ss_hot and 86.0 dB at ff_hot over 0.3 to 1.3 V at both end codes (opamp bench).
+15. **Folding current halved by unequal lengths.** Moving the folding sources to l=2 while their reference diode stayed at l=1 halved the folding current, fold_ratio fell to 0.6 and the phase margin to 36 deg. The reference and the output load now use l=2 as well.
+16. **Trim step tilted by folding-source mismatch.** A mismatch current at one folding node is carried by the two pairs at different points of their curves and tilts every step (1 uA planted at foldp tilted it 0.9%). Both tails now take their gate from one diode of four w=8 l=2 units in one array with the 48 tail units, eight times the old unit area, and the folding sources at l=2, the wider bottom mirror and a longer degeneration resistor cut the tilt to 0.2 to 0.85%. The fine ladder units are four unit resistors each (two parallel pairs in series), which keeps every tap ratio over temperature and halves the unit mismatch. trimdac bench, four samples at every corner: largest step 0.7815 to 0.7949 LSB, range 12.000 to 12.161 LSB.
+17. **Trim tree open at ss_cold.** Each transmission gate of the tree measured 368 kOhm at 0.9 V at ss_cold, and an NMOS-only LVT tree measured 530 kOhm per w=1 device there, from threshold plus body effect. The sign bit now splits the taps at vcm: LVT PMOS (w=16 l=0.35) pass the upper half and LVT NMOS (w=4 l=0.15) the lower half, each only where it conducts well. The worst source impedance of vtp is 21.8 kOhm at ss_cold (1738 kOhm before), the tree has 75 MOS instead of 144, and vtp and vtn carry 2 pF each, so the folding collapse of the old op-amp kicked vtp - vtn by 0.45 mV instead of 4.2 mV.
+18. **A long PMOS outside the model's bins.** A pfet_01v8 of w=0.42 l=20 stops ngspice at ss with a non-positive pclm, as item 7 found at l=20, and lengths above 20 um have no bin. The comparator's idle clear uses w=0.55 l=20.
+19. **Comparator latch without an operating point.** With the strobe low both NOR inputs are low, and the operating point put q = qb = 0.90 V at tt and 0.77 V at ss_cold with 31 uA through the latch. Four skewed latches (weak holding devices on either side, a weak pull-down on q at l=2 and l=8) each landed on a state that depended on the solver's path, some still in the middle, and the pull-downs drew tens of uA. A held decision and the operating point are the same DC condition, so a bistable latch keeps its middle solution. An idle clear now pulls q low only after about 4 us without a decision: two long PMOS charge a 2 pF node that sa and sb empty at every decision. At the operating point the node sits at vdd and the latch has one solution, q = 0 and qb = vdd at every corner (comparator bench). Discharging the node from the strobe raised the kickback by 20 mV, so the decision outputs discharge it. The decision time rose by 0.5 to 0.9% from the added drain capacitance on q.
+20. **Strobe outlasting the gap.** In the first retimed clock generator the strobe end and the gap end were two inverter thresholds on one RC ramp, and the thresholds moved apart over the corners: the strobe ended 1.04 ns after the gap at ss_cold. The gap now ends a second short RC ramp after the strobe-end crossing, so the strobe always ends first.
+21. **Break-before-make resting on the logic's delay.** The clock generator gated the selects with its enables, which is safe only when a select changes after the enable has fallen. With the sequencer model's delay at a flip-flop's 0.5 ns, pa and pb pulsed to the rail for 2.4 ns at every phase change, c1o and c2o stayed closed 0.5 ns into the next phase and az led smp by 0.3 ns (clockgen bench, bbm_min -0.40 ns at tt). Each select now passes a clocked inverter that is transparent only while the clock is low and after the strobe has ended, so a new select reaches the decode after every enable has fallen and the comparators have decided. With the latch opening at the strobe's start instead, fbk and c1x closed while the comparators regenerated, and the residue held in each B phase read 56 to 63 mV low at ss_cold and ss_hot (settle bench). bbm_min is now 4.15 ns at tt and 4.15 to 6.51 ns over the corners, with selects 0 to 1 ns after the edge.
 
 ## 2 Logic and simulation
 
@@ -33,6 +43,8 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 9. **Converter bench without the sequencer library.** In a checkout where `make cosim` had not run, the dc bench failed with "read-back without its valid strobe (bits 'xxxxxxxx')", because ngspice only logged that it could not open the d_cosim library. The converter session now checks for the library before loading the circuit and stops with a message that names it and `make cosim`.
 10. **Outputs of the sequencer lost now and then.** In the sign-off run of one commit, one trim run had a conversion with no valid strobe, and in another a conversion read code 11 where the same conversion earlier in that session had read 127. The sign-off run of the next commit, with the same circuit and logic, did not fail, nor did a lone trim bench at tt in the first run's folder, so the failure was not reproduced. Valgrind on a deck with two transients of a small d_cosim model showed d_cosim branching on memory that it allocates and never sets; its source shows that this memory is its record of the outputs it has driven, with which it compares each output it is given, while the output nodes start at ZERO. When the record happens to hold ONE, a rise to ONE is not driven and the node stays low until the output falls again, so whether a select or valid is lost depends on what the memory held before. This fits both failures; that it caused them is not shown. With a test aid that makes such memory read ONE, the library that ngspice's vlnggen builds lost the first sampling, flip and amplify phases of a conversion. The sequencer's library is now built by Verilator directly with the project's shim (rtl/alfric_cosim_shim.cpp), which reports every output, all ZERO, at its first step, so the record matches the nodes before any output changes; with the same aid it gives the same edges as without it (tests/test_cosim_shim.py). The shim also keeps its record of driven outputs per instance, where ngspice's shim keeps one for all instances in the library.
 11. **Disagreeing read-backs out-voted.** The trim search took the majority of the conversions of each decision, and its unit test asserted that a read-back 3 codes off was out-voted, so a tester with a flaky read-back trimmed on a garbled code. Noise near the transition moves a read-back by a code, never by three. A decision whose conversions differ by more than 2 codes now aborts the search and restores the trim pins, and the unit tests assert the abort for spreads of 3 to 7 codes and the vote for spreads of 1 and 2.
+12. **Loop syntax in control blocks.** `${name}_b` is not expanded inside a `foreach` of an ngspice control block. The clockgen bench builds its per-switch vectors by name instead.
+13. **Runs of one bench collide.** Two `signoff sim` runs of the same bench in one checkout share their output folder and empty each other's results. Each concurrent run takes its own `--out`.
 
 ## 3 Simulation time and method
 
