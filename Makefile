@@ -77,7 +77,7 @@ reset-test: $(RTL) rtl/tb/alfric_reset_tb.sv
 	$(VVP) -n $(BUILD)/rtl/alfric_reset_tb
 
 # -----------------------------------------------------------------------------
-# Reset and over-range on transistors at tt, about 6 minutes
+# Reset and over-range on transistors at tt, about 8 minutes
 # -----------------------------------------------------------------------------
 
 reset-check: $(COSIM)

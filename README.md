@@ -43,23 +43,39 @@ The specification places the sub-ADC thresholds at Vcm ± 0.25 V. ALFRIC places 
 
 ## 4 Results
 
-The figures below come from the sign-off run inside `bash .ci/run` on a fresh clone of this tree with an empty HOME (exit 0, last line SIGNOFF OPEN), every block as its schematic, since no layout is drawn yet. Worst is the worst value over the corners tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
+The figures below come from the sign-off run of this tree, every block as its schematic, since no layout is drawn yet (the sign-off run inside `bash .ci/run` on a fresh clone with an empty HOME, exit 0, last line SIGNOFF OPEN). Worst is the worst value over the corners tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C) and, where a row has them, over its four mismatch samples. Margin is the distance from the worst value to the limit.
 
-| Row | Limit | Worst (schematic) | Where | Status |
+| Row | Limit | Worst (schematic) | Where | Margin | Status |
+|---|---|---|---|---|---|
+| settling | at most 600 ns | 534 ns | ss_hot, code +15 | 66 ns | met |
+| loop_stability | at least 60 deg | 65.7 deg | ss_cold, sampling loop, code 0 | 5.7 deg | met |
+| trim_range | at least 12 LSB | 12.000 LSB | ss_cold, sample 3 | 0.0003 LSB | met |
+| trim_step | at most 0.8 LSB | 0.795 LSB | ss_cold, sample 1 | 0.005 LSB | met |
+| conversion_tt | at most 2 LSB | 1 LSB | tt | 1 LSB | met |
+| conversion | at most 2 LSB | 1 LSB | every corner | 1 LSB | met |
+| power | at most 1 mW | 0.744 mW | tt | 0.256 mW | met |
+| bias_startup | at most 10 us | 0 us | every corner | 10 us | met |
+| logic_reset (Icarus) | 0 unknown outputs | 0 | digital | | met |
+| doubling_error_c1, doubling_error_c2, offset_trimmed, offset_untrimmed | see the specification | not measured | | | mdac and trim benches not in the sign-off run yet |
+| dnl, missing_codes, sndr, model_agreement | see the specification | not measured | | | the model is not built |
+| logic_bench, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not measured | | | not built |
+
+The configuration adds rows of its own for the repairs of the design review (doc/design_review.rst, R18 to R24), which gate the sign-off run like the specification's rows. The following table gives them from the same run.
+
+| Row | Figure | Limit | Worst (schematic) | Where |
 |---|---|---|---|---|
-| conversion_tt | at most 2 LSB | 1 LSB | tt | met |
-| conversion | at most 2 LSB | 1 LSB at every corner | all corners | met |
-| power | at most 1 mW | 0.332 mW | tt | met |
-| bias_startup | at most 10 us | 0 us | all corners | met |
-| logic_reset (Icarus) | 0 unknown outputs | 0 | digital | met |
-| doubling_error_c1, doubling_error_c2, settling, loop_stability | see the specification | not measured | | benches not in the sign-off run yet |
-| offset_trimmed, offset_untrimmed, trim_range, trim_step | see the specification | not measured | | benches not in the sign-off run yet |
-| dnl, missing_codes, sndr, model_agreement | see the specification | not measured | | the model is not built |
-| logic_bench, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not measured | | not built |
+| pair_linearity | loop.gm_ratio | at least 0.8 | 0.896 | ss_cold |
+| folding_headroom | loop.fold_ratio | at least 1.3 | 1.47 | ss_cold, code +15 |
+| vcm_filter | ladder.vcmf_tau_ns | at most 150 ns | 121 ns | ss_hot |
+| latch_state_q, latch_state_qb | comparator.q_op, qb_op | q within 0.1 V of ground, qb 1.5 V or more | q 0.2 mV, qb at vdd | every corner |
+| break_before_make | clockgen.bbm_min_ns | at least 1 ns | 4.15 ns | tt |
+| gain_end_codes | opamp.gain_min_db | at least 86 dB at ss_hot | 90.0 dB | ss_hot, 0.3 to 1.3 V, codes 0, +15 and -16 |
 
-The eight inputs of the dc bench are four code centres and four points 0.15 LSB from a transition, two on each side. In each dc run the tester search set trim code -1 in five conversions, and the eight inputs then converted within 1 LSB of the ideal algorithm. The codes that differ all read one low: the two lowest code centres and the two inputs 0.15 LSB above a transition at tt, ss_hot and ff_hot, and the same less the code 45 centre at ss_cold. Every open row stands in signoff/pending with its reason. The residue amplifier and trim benches (mdac, settle, loop, trimdac, trim) exist in benches/ and come into the sign-off run with the next step; the figures that earlier versions of them gave are kept in the pending rows, marked as such.
+At ff_hot, outside that row, the same bench gives 86.0 dB. The settle bench holds a rising and a falling 0.5 V step and the kick of C1 joining vout from VRL at trim codes 0, +15 and -16. Several of its figures read 500 to 501 ns because the clock's falling edge in mid-phase couples a glitch of about 0.15 mV for 0.2 ns into vout, which the 0.1 mV window counts. The trimdac bench's range has almost no margin at ss_cold sample 3 (12.0003 LSB).
 
-`make reset-check` (reset and over-range on transistors at tt, every block as its schematic, one transient of 93.4 us, 378 s of CPU, run on this tree before the dc inputs changed) passes 10 of 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversion after the input above VRH. The conversion after the input below VRL gives the same code as the clean one (216) but its offset read from the digits and last residue moved by 0.085 LSB, against the 0.05 LSB that the check allows. It is listed in signoff/pending, and the cause is traced in the design notes (section 1, item 11).
+The eight inputs of the dc bench are four code centres and four points 0.15 LSB from a transition, two on each side. In each dc run the tester search set trim code -1 in five conversions, and the eight inputs then converted within 1 LSB of the ideal algorithm at every corner. The codes that differ all read one low: the two lowest code centres and the two inputs 0.15 LSB above a transition (9, 44, 79 and 174 for 10, 45, 80 and 175). Every open row stands in signoff/pending with its reason.
+
+`make reset-check` (reset and over-range on transistors at tt, every block as its schematic, one transient of 93.4 us, 463 s of CPU, run on this tree) passes all 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversions after the inputs above VRH and below VRL. The conversion after the input below VRL now reads the clean code with the same offset from its digits and last residue (+0.646 LSB), where the earlier 1.5 us vcm filter moved it by 0.085 LSB.
 
 ## 5 Use
 
@@ -76,6 +92,23 @@ Longer runs are make targets whose results are recorded: `make reset-check` (res
 
 The project needs ngspice 45 with libngspice and d_cosim, Verilator, Icarus Verilog, Python 3 with pytest and numpy, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
-The cost of one conversion is measured with `make` (tools/convert.py, VIN 0.9 V), which converts twice in one transient at tt and prints the CPU time of each. The second conversion, 10 us back to back with the first, took 38.3 s on an idle machine (Gear integration, KLU, largest step 10 ns), against a budget of 15 s; the first, with the reset and the operating point, took 47.4 s. The budget is not met and stands in signoff/pending with the attempts made (design notes, section 3). A dc run makes 13 conversions, five for the trim search and eight inputs, in two transients.
+The cost of one conversion is measured with `make` (tools/convert.py, VIN 0.9 V), which converts twice in one transient at tt and prints the CPU time of each. The second conversion, 10 us back to back with the first, took 58.9 s on an idle machine (Gear integration, KLU, no step limit), against a budget of 20 s; the first, with the reset and the operating point, took 98.3 s. The budget is not met and stands in signoff/pending with the attempts made (design notes, section 3). A dc run makes 13 conversions, five for the trim search and eight inputs, in two transients.
 
-The whole `bash .ci/run` on a fresh clone with an empty HOME, with a copy of the shared folder beside it as in CI, took 579 s of wall time and 39.8 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores, exit 0, SIGNOFF OPEN. Its sign-off part took 566 s, most of it the four dc runs side by side at about 9 minutes each. The README, which changed after that run, is the only difference from the tree that was timed. On 2 cores the run should take about 20 minutes, counted from the CPU time; a 2-core run was not made.
+The following table gives the cost of each bench in the sign-off run. The CPU of a run was measured with `signoff sim` at each corner, six runs at a time on the 8 cores, and the slowest corner is given; a dc run is counted from the cost of a conversion. Runs on a loaded machine cost up to about 40% more than on an idle one.
+
+| Bench | Runs | CPU a run, slowest corner | Total CPU |
+|---|---|---|---|
+| dc | 4 | about 850 s (13 conversions) | about 57 min |
+| trimdac | 16 (4 samples) | 33 s (ss_cold) | 5.5 min |
+| settle | 4 | 140 s (ss_cold) | 7.5 min |
+| comparator | 4 | 114 s (tt) | 7.2 min |
+| clockgen | 4 | 97 s (ss_cold) | 6.3 min |
+| loop | 4 | 27 s (ss_cold) | 1.4 min |
+| opamp | 1 (ss_hot) | 17 s | 0.3 min |
+| ladder | 4 | 4 s (ss_cold) | 0.2 min |
+| startup | 4 | 3 s (ss_cold) | 0.2 min |
+| power | 1 (tt) | about 190 s | 3.2 min |
+| logic (Icarus) | 1 | under 5 s | 0.1 min |
+
+The settle bench misses its budget of 90 s a run at ss_cold (140 s) and tt (128 s) in that measurement, and stands in signoff/pending.
+

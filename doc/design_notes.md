@@ -18,7 +18,7 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 8. **MDAC switches open at ss_cold.** At 1.62 V and -40 C the settle bench's residue crept by tens of millivolts a microsecond and the doubling error reached 78% (sign-off run on the committed design). A standard transmission gate passing 0.8 V there measures 83 kOhm, and 780 kOhm at 1.05 V, since both devices sit at threshold. The MDAC core's switches are now LVT on both sides, 2/4 um at the summing node (6 kOhm) and 4/8 um on the bottom plates (2.5 kOhm at worst); settling at ss_cold went to 393 ns.
 9. **Sub-DAC charge on the summing node.** The doubling error through C2 was 0.94% at tt while that through C1 was 0.007% (mdac bench, 2 samples). At the end of each amplify phase the sub-DAC switch opened the bottom plate of the transferring capacitor with the normal enable, while its top plate stayed on the summing node until the next phase select arrived 5 ns later. The sub-DAC switch's channel charge moved that bottom plate by about 50 mV and the residue held on Cf took a share of it. C1's and C2's summing-node switches now open with the early enable as their amplify phase ends, before the bottom plate is let go, and C2's closes with the early enable in B. The C2 doubling error went to 0.027 to 0.042% at tt, ss_cold and ff_hot (mdac bench, 2 samples each).
 10. **Trim step over mismatch samples.** With the ladder-driven replica the nominal step is 0.786 LSB, but over 4 mismatch samples at tt the largest step was 0.817 to 0.880 LSB against 0.8 (trimdac bench with four mismatch samples in two earlier sign-off runs). Printing each step against its ladder level step showed three causes. The two tails had separate references and small units, so their currents differed by a few percent and so did the two pairs' curves. A mismatch current between the two folding sources must be carried by the two pairs, which then sit at different points of their curves: in the nominal trimdac bench at tt a planted 0.5 uA at one folding node tilted the step from 0.971 to 1.027 times its level step across the codes (1 uA: 0.944 to 1.056). The fine ladder units spread the level steps by about +-1.6%. Two further attempts were measured and not taken in. Tail units 8/4 on the op-amp's reference diode for both tails, folding sources at W/L 32 and l=2, and fine ladder units of four unit resistors each gave 0.798 to 0.809 LSB over the 4 samples, but the larger tail devices lowered the phase margin at ss_cold from 66.9 to 63.4 deg and slowed settling there from 393 to 535 ns (loop and settle benches). With 4/2 tail units the phase margin (66.0 deg) and settling (386 ns) came back, but the step was 0.803 to 0.815 LSB and the range fell to 11.96 LSB at one sample. The committed design is unchanged and the row stays open in signoff/pending.
-11. **Op-amp reference kicked after an input below VRL.** In `make reset-check` the conversion after an input of 0.1 V gives the clean code 216, but its offset read from the digits and last residue is 0.085 LSB above that of the clean conversion of the same input. Scratch runs at tt with the reset check's deck and stimulus traced it. The offset of that input moved by at most 0.005 LSB after inputs of codes 5, 40 and 251, by -0.021 LSB after an input above VRH and by +0.085 LSB after each of two inputs below VRL. Below VRL the residue leaves the op-amp's range and, against a clean conversion, the summing node ends 280 mV and the input pair's tail 190 mV higher. When cycle 0 of the next conversion pulls them back, vcmf, the op-amp's + input behind the 1.5 us vcm filter, is knocked 1.1 mV low (most likely through the gate capacitance of the + input devices) and recovers with the filter's time constant. Auto-zero stores the offset while vcmf is still 0.2 to 0.4 mV low, and the rest of the recovery shows in the residue. Not fixed yet: a switch that bypasses the filter resistors early in cycle 0, or a shorter filter, are the candidates, each to be weighed against what the filter keeps off the + input. The check stays failing and listed.
+11. **Op-amp reference kicked after an input below VRL.** In `make reset-check` the conversion after an input of 0.1 V gives the clean code 216, but its offset read from the digits and last residue is 0.085 LSB above that of the clean conversion of the same input. Scratch runs at tt with the reset check's deck and stimulus traced it. The offset of that input moved by at most 0.005 LSB after inputs of codes 5, 40 and 251, by -0.021 LSB after an input above VRH and by +0.085 LSB after each of two inputs below VRL. Below VRL the residue leaves the op-amp's range and, against a clean conversion, the summing node ends 280 mV and the input pair's tail 190 mV higher. When cycle 0 of the next conversion pulls them back, vcmf, the op-amp's + input behind the 1.5 us vcm filter, is knocked 1.1 mV low (most likely through the gate capacitance of the + input devices) and recovers with the filter's time constant. Auto-zero stores the offset while vcmf is still 0.2 to 0.4 mV low, and the rest of the recovery shows in the residue. The filter is now one 12.5 kOhm resistor with the 7.5 pF capacitor (73 to 121 ns over the corners, item 17 and the ladder bench). `make reset-check` then passes all 11 checks: the conversion after the input below VRL reads the clean code 216 with the same offset as the clean conversion (+0.646 LSB both).
 12. **Input pair halved at an end trim code.** At code +15 or -16 the input pair carries 97 mV of imbalance, and the first op-amp, biased near weak inversion, kept 0.54 of its balanced transconductance at ss_cold, so settling reached 770 to 860 ns. More overdrive alone reached only 0.71 and left the tail node under 0.1 V at code -16. Each pair's tail is now split in two halves with a res_high_po between the two source nodes, which carries no current at balance and so costs no headroom. The input and auxiliary pairs are degenerated alike. The loop bench gives gm_ratio 0.894 at ss_cold and 0.94 to 0.97 elsewhere, against 0.8.
 13. **Folding sources starved by the tail and the auxiliary pair.** The tail plus the auxiliary pair's high side (34.7 uA) exceeded the folding source (29.7 uA) at ss_cold, foldp collapsed and the residue overshot by 190 mV. The folding sources are now 16 times a w=16 l=2 reference, about 142 uA a side at tt, and the loop bench prints fold_ratio, 1.47 at worst (ss_cold, code +15) against 1.3.
 14. **Gain lost to the cascodes.** The first redesign had 74 to 79 dB at tt, because the standard PMOS cascodes (Vth about 1.07 V at l=1) pushed the folding sources into triode with 0.15 V across them. The cascodes and their bias diode are now LVT. At the hot corners the gain then fell to 70 to 75 dB, because the long cascode-bias diode of the bottom mirror rose with temperature and left the mirror 15 to 50 kOhm of output resistance. A narrow short diode, a wider mirror and wider cascodes give 90.0 dB at ss_hot and 86.0 dB at ff_hot over 0.3 to 1.3 V at both end codes (opamp bench).
@@ -54,3 +54,5 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 4. **Reset overhead in every conversion.** Each conversion of the dc and trim benches was a transient of its own from reset, 12.4 us and an operating point for 10 us of conversion. The sequencer converts without pause once reset is released, so the converter session now runs its conversions back to back in one transient. ngspice halts it in cycle 9 of each conversion (`stop when time > ...`), the code is read, the input and trim pins are changed with `alter` while the next sampling cycle is still 0.2 us away, and `resume` continues. A change of supply or temperature starts a fresh transient. The second of two conversions at 0.9 V cost 38.3 s of CPU time at tt (`make`), and the dc bench at tt took 11 minutes for its 13 conversions.
 5. **Integration settings that break conversions.** Three settings cut the CPU time of a conversion and were measured against the default (Gear, reltol 1e-3, chgtol 1e-14, largest step 10 ns) with `tools/convert.py` at tt. The trapezoidal rule cost 37.6 s against 41.8 s but changed the digits of the second conversion at 0.9 V (D1 from +1 to 0), so the latch problem of item 2 is not gone. A charge tolerance of 1e-13 C cost 23.1 s and moved the last residue at 0.9 V by 1.9 mV, but at 0.342 V it gave code 12 for the ideal 10 with a last residue of -796 mV, where the default gives code 10 and -7.4 mV (digit 5 became +1 for -1). 3e-13 C cost 14.0 s and moved the last residue by 11 mV. A largest step of 20 ns or 40 ns with chgtol 1e-13 gave codes 154 and 55 for 153. None of these is used. The break at 0.342 V was traced in a scratch deck that saved the high comparator's nodes: in the gap after the rising edge at 9.5 us both comparators decided correctly (vout 255 mV below th_hi), and 19.4 ns into the strobe, as the next phase's switches closed, the fully regenerated StrongARM latch went from oa 1.80 V, ob 0 V to oa 0.6 V, ob 1.5 V in a single step of 0.55 ns and stayed there. A latched StrongARM holds no current and cannot be turned over by a few millivolts at its inputs, so this is the integration step jumping between the latch's two solutions, as the trapezoidal rule did in item 2, not a weakness of the comparator. With the default tolerance the steps at that instant stay small enough. A log of every attempted time point showed how it happens: a step of 2.4 ns that crossed the strobe's fall was rejected, and the retry of 0.55 ns, about ten times the latch's regeneration time, started Newton from the rejected attempt's node voltages, in which the comparators were in reset, and converged on the other state. 5e-14 C still gave code 154 for 153 at 0.9 V. A scratch testbench with a breakpoint source 0.8 ns before each strobe fall kept every code at 0.342, 0.9 and 1.26 V with chgtol 1e-13 and cost 20 to 21 s a conversion, with last residues within 2 to 3.3 mV of the default. The breakpoint time is fixed to the tt strobe, which moves with the gap delay at other corners, and the cost is still above the 15 s budget, so it is not in the benches.
 6. **Settle bench cost.** The settle bench must hold a rising and a falling 0.5 V step and the kick of a sampling capacitor at three trim codes within 90 s of CPU. Six frames of S F A B at 1 us a phase (24.5 us) cost 125 s at tt with reltol 1e-4, and 88 s at reltol 3e-4, where the settling time at code +15 moved from 432 to 500 ns, so that tolerance is too loose for a 0.1 mV window. The bench now runs S and F at 0.5 us, leaves B out of the falling-step frames (15.5 us in all), uses KLU and a largest step of 20 ns: 90 s at tt, with every figure within 5 ns of the same deck at a 10 ns step (103 s) and a 5 ns step (99 s).
+7. **Conversion cost after the repairs.** The clock generator's RC delays switched on both clock edges and cost about 45% of a conversion. With the sequencer model's delay at 0.5 ns the old generator cost 82.0 s a conversion at tt (scratch copy, loaded machine), against 38.2 s with 5 ns. The retimed generator, whose delays start on the rising edge alone, was tried in three forms with `make` at tt, each giving code 153 for 0.9 V: selects changing at the strobe's start (48.6 s), the same with a 5 ns model delay (40.5 s), and selects changing after the strobe (47.3 s), which is the committed one. With the repaired op-amp, the split trim tree and the comparators' idle clear added, the second conversion of `make` costs 58.9 s on an idle machine, and 46.9 s in a scratch copy whose sequencer model has 5 ns of delay. The 0.5 ns model delay thus costs about 12 s a conversion, and the new clock generator, op-amp, ladder and idle clear together about 9 s against the first converter at 5 ns (38.2 s). The budget of 20 s is not met and stands in signoff/pending; the sign-off run still fits its time (README, section 6).
+
