@@ -112,4 +112,4 @@ The following table gives the cost of each bench in the sign-off run. The CPU of
 
 The settle bench misses its budget of 90 s a run at ss_cold (140 s) and tt (128 s) in that measurement, and stands in signoff/pending.
 
-The whole `bash .ci/run` on a fresh clone of commit 2ff1c31 with an empty HOME, with a copy of the shared folder beside it as in CI, took 881 s of wall time and 79.9 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores, exit 0, SIGNOFF OPEN. Most of the wall time is the four dc runs side by side, at about 14 minutes each. The README, which changed after that run, is the only difference from the tree that was timed. On 2 cores the run should take about 40 to 45 minutes, counted from the CPU time; a 2-core run was not made.
+The whole `bash .ci/run` on a fresh clone of commit 2ff1c31 with an empty HOME, with a copy of the shared folder beside it as in CI, took 881 s of wall time and 79.9 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores, exit 0, SIGNOFF OPEN. Most of the wall time is the four dc runs side by side, at about 14 minutes each. The README and the design notes, which changed after that run, are the only differences from the tree that was timed. On 2 cores the run should take about 40 to 45 minutes, counted from the CPU time; a 2-core run was not made.

@@ -46,6 +46,10 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 12. **Loop syntax in control blocks.** `${name}_b` is not expanded inside a `foreach` of an ngspice control block. The clockgen bench builds its per-switch vectors by name instead.
 13. **Runs of one bench collide.** Two `signoff sim` runs of the same bench in one checkout share their output folder and empty each other's results. Each concurrent run takes its own `--out`.
 
+14. **Settle bench's own check failed at the slow corners.** The first version of settle_post.py required the residue held in each B phase to end within 0.1 V of +0.5 V, and failed at ss_cold and ss_hot with +0.347 V at code -16. C2 samples vout without auto-zero, so the held residue carries the op-amp's offset with the trim shift, up to about 0.15 V at an end code. The check now allows 0.25 V there and keeps 0.1 V on the two steps, which start from an auto-zeroed flip.
+15. **Mismatch draws of scratch decks.** A deck copied out of a sign-off run folder and run by hand in ngspice drew other mismatch samples than the same deck under signoff, because the kit's Monte Carlo parameters depend on the compatibility mode. A scratch deck repeats the sign-off draw only with `set ngbehavior=hsa` in its .spiceinit.
+16. **Transient in the op-amp's gain bench.** A slewing and settling transient at the end codes stopped with 'timestep too small' and cost 167 s, so the opamp bench is DC only. Its servo that sets the output level has a gain of 1000, because a unity servo let the end codes' 97 mV input shift move the output levels by as much.
+
 ## 3 Simulation time and method
 
 1. **Conversion time.** One conversion on transistors first took 47 s of CPU time at tt with a 5 ns step limit, about two thirds of it in device evaluation. The step limit was dropped (the clock edges and the logic events set the breakpoints) and the KLU solver was selected. Device bypass halved the evaluation time but changed a residue by 0.3 V and moved the code, so it is not used.
