@@ -11,7 +11,7 @@ BUILD    := build
 RTL      := rtl/alfric_seq.sv
 COSIM    := $(BUILD)/cosim/alfric_cosim.so
 
-.PHONY: all convert cosim logic-test reset-test reset-check test-unit signoff test clean
+.PHONY: all convert cosim logic-test reset-test reset-check far-trim test-unit signoff test clean
 
 all: convert
 
@@ -84,6 +84,18 @@ reset-check: $(COSIM)
 	$(PYTHON) tools/reset_check.py $(BUILD)/reset_check
 
 # -----------------------------------------------------------------------------
+# Trim search for die offsets of +11 and -11 LSB on transistors at tt,
+# two runs side by side of about 8 conversions each
+# -----------------------------------------------------------------------------
+
+far-trim: $(COSIM)
+	mkdir -p $(BUILD)/far_trim
+	$(PYTHON) tools/far_trim.py 11 $(BUILD)/far_trim/plus > $(BUILD)/far_trim/plus.log 2>&1 & plus=$$!; \
+	$(PYTHON) tools/far_trim.py -11 $(BUILD)/far_trim/minus > $(BUILD)/far_trim/minus.log 2>&1; minus=$$?; \
+	wait $$plus; plus=$$?; cat $(BUILD)/far_trim/plus.log $(BUILD)/far_trim/minus.log; \
+	test $$plus -eq 0 && test $$minus -eq 0
+
+# -----------------------------------------------------------------------------
 # Product Python code
 # -----------------------------------------------------------------------------
 
@@ -91,4 +103,4 @@ test-unit:
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/rtl $(BUILD)/reset_check
+	rm -rf $(BUILD)/cosim $(BUILD)/rtl $(BUILD)/reset_check $(BUILD)/far_trim

@@ -143,11 +143,12 @@ class Session:
 class Reading:
     """One conversion read back at the pins, with the digits and last residue."""
 
-    def __init__(self, valid, bits, digits=None, residue=None):
+    def __init__(self, valid, bits, digits=None, residue=None, autozero=None):
         self.valid = valid
         self.bits = bits
         self.digits = digits
         self.residue = residue
+        self.autozero = autozero
 
     @property
     def code(self):
@@ -244,12 +245,13 @@ def read_back(time, vector, vdd, halt):
     for bit in range(7, -1, -1):
         value = _at(time, vector(f"code{bit}"), when)
         bits += "1" if value > 0.8 * vdd else "0" if value < 0.2 * vdd else "x"
-    digits, residue = _digits(time, vector, level, window)
-    return Reading(True, bits, digits, residue)
+    digits, residue, autozero = _digits(time, vector, level, window)
+    return Reading(True, bits, digits, residue, autozero)
 
 
 def _digits(time, vector, level, window):
-    """D0..D7 from the comparator latches and the residue at the end of cycle 8.
+    """D0..D7 from the comparator latches, the residue at the end of cycle 8 and
+    the auto-zero level (vout against vcm at the end of the sampling cycle).
 
     Cycle 1 starts at the last rising clock edge before sel_f rises. D(k)
     is decided in the gap after cycle k + 1 and read in the middle of
@@ -259,10 +261,10 @@ def _digits(time, vector, level, window):
             if window[0] < edge <= window[1]]
     clock = _edges(time, vector("clk"), level)
     if not flip:
-        return None, None
+        return None, None, None
     starts = [edge for edge in clock if edge <= flip[0]]
     if not starts:
-        return None, None
+        return None, None, None
     cycle_one = starts[-1]
     high = vector("xadc.hi")
     low = vector("xadc.lo")
@@ -272,8 +274,12 @@ def _digits(time, vector, level, window):
         plus = _at(time, high, when) > level
         minus = _at(time, low, when) > level
         digits.append(1 if plus and not minus else -1 if minus and not plus else 0)
+    vout = vector("xadc.vout")
+    vcm = vector("vcm")
     end = cycle_one + 8 * CLOCK_PERIOD - 2e-9
-    return digits, _at(time, vector("xadc.vout"), end) - _at(time, vector("vcm"), end)
+    sampled = cycle_one - 2e-9
+    return (digits, _at(time, vout, end) - _at(time, vcm, end),
+            _at(time, vout, sampled) - _at(time, vcm, sampled))
 
 
 def _edges(time, values, level):

@@ -68,7 +68,8 @@ Vvout   vout   0   0.8
 Xcmphi  vdd vss vout thi strobe hi hib comparator
 Xcmplo  vdd vss tlo vout strobe lo lob comparator
 
-.save v(clk) v(sel_s) v(sel_b) v(strobe) v(xdut.en) v(xdut.en_e)
+.save v(clk) v(sel_s) v(sel_f) v(sel_a) v(sel_b) v(strobe) v(xdut.en) v(xdut.en_e)
++ v(xdut.phase_s) v(xdut.phase_f) v(xdut.phase_a) v(xdut.phase_b)
 +     v(az) v(az_b) v(smp) v(smp_b) v(fbk) v(fbk_b) v(c1o) v(c1o_b) v(c1v) v(c1v_b)
 +     v(c1x) v(c1x_b) v(c2o) v(c2o_b) v(c2v) v(c2v_b) v(c2x) v(c2x_b)
 +     v(pa) v(pa_b) v(pb) v(pb_b) i(Vddcg)
@@ -170,6 +171,20 @@ foreach sig az az_b smp smp_b fbk fbk_b c1o c1o_b c1v c1v_b c1x c1x_b c2o c2o_b 
   let edge_max = max(edge_max, max(tr_$sig, tf_$sig))
 end
 
+* retimed phases against their selects, 100 ns after every rising edge:
+* each must reach its rail in the gap, not only when the clock falls
+let retime_error = 0
+let cycle = 0
+while cycle < 11
+  let when = 200n + cycle * 1u
+  foreach phase s f a b
+    meas tran level_$phase find v(xdut.phase_$phase) at=$&when
+    meas tran select_$phase find v(sel_$phase) at=$&when
+    let retime_error = max(retime_error, abs(level_$phase - select_$phase))
+  end
+  let cycle = cycle + 1
+end
+
 meas tran supply_avg avg i(Vddcg) from=100n to=10.1u
 
 let gap_ns            = 1e9 * (en_rise - en_fall)
@@ -183,6 +198,7 @@ let az_lead_ns        = 1e9 * (smp_open - az_open)
 let bbm_min_ns        = 1e9 * bbm_min
 let edge_max_ns       = 1e9 * edge_max
 let supply_ua         = -1e6 * supply_avg
+let retime_error_v    = retime_error
 
 echo "gap_ns = $&gap_ns"
 echo "strobe_start_ns = $&strobe_start_ns"
@@ -195,5 +211,6 @@ echo "az_lead_ns = $&az_lead_ns"
 echo "bbm_min_ns = $&bbm_min_ns"
 echo "edge_max_ns = $&edge_max_ns"
 echo "supply_ua = $&supply_ua"
+echo "retime_error_v = $&retime_error_v"
 .endc
 .end

@@ -58,7 +58,9 @@ XMsbn      strobe      strobe_n    vss         vss  sky130_fd_pr__nfet_01v8 w=2 
 * only after every enable has fallen and the comparators have decided, and no
 * switch moves during the strobe. The clock-low opening defines the state at
 * the operating point. The small input inverter keeps a select that arrives
-* with the edge behind the clock.
+* with the edge behind the clock. The gap opening takes tail_top, the full-swing
+* end of the strobe, on its n side: the tail ramp itself closes the gap as it
+* reaches mid-supply, where an n device on it barely conducts at ss_cold.
 
 XMisp      sel_s_n     sel_s       vdd         vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 XMisn      sel_s_n     sel_s       vss         vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
@@ -67,7 +69,7 @@ XMlspb     phase_s     clk         mls_p       vdd  sky130_fd_pr__pfet_01v8 w=1 
 XMlspc     phase_s     strobe_ok   mls_q       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlspd     mls_q       en          mls_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlsna     phase_s     clk_n       mls_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlsnb     phase_s     tail        mls_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlsnb     phase_s     tail_top    mls_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlsne     mls_m       en_e_n      mls_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlsnc     mls_n       sel_s_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
@@ -78,7 +80,7 @@ XMlfpb     phase_f     clk         mlf_p       vdd  sky130_fd_pr__pfet_01v8 w=1 
 XMlfpc     phase_f     strobe_ok   mlf_q       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlfpd     mlf_q       en          mlf_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlfna     phase_f     clk_n       mlf_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlfnb     phase_f     tail        mlf_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlfnb     phase_f     tail_top    mlf_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlfne     mlf_m       en_e_n      mlf_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlfnc     mlf_n       sel_f_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
@@ -89,7 +91,7 @@ XMlapb     phase_a     clk         mla_p       vdd  sky130_fd_pr__pfet_01v8 w=1 
 XMlapc     phase_a     strobe_ok   mla_q       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlapd     mla_q       en          mla_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlana     phase_a     clk_n       mla_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlanb     phase_a     tail        mla_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlanb     phase_a     tail_top    mla_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlane     mla_m       en_e_n      mla_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlanc     mla_n       sel_a_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
@@ -100,7 +102,7 @@ XMlbpb     phase_b     clk         mlb_p       vdd  sky130_fd_pr__pfet_01v8 w=1 
 XMlbpc     phase_b     strobe_ok   mlb_q       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlbpd     mlb_q       en          mlb_p       vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlbna     phase_b     clk_n       mlb_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
-XMlbnb     phase_b     tail        mlb_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMlbnb     phase_b     tail_top    mlb_m       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlbne     mlb_m       en_e_n      mlb_n       vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMlbnc     mlb_n       sel_b_n     vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 

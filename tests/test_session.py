@@ -37,7 +37,8 @@ class Waves:
     """Waveforms of one conversion with a given code, valid edge and digits."""
 
     def __init__(self, code=0b10010110, valid_at=HALT - 0.8 * CLOCK_PERIOD,
-                 digits=(1, -1, 0, 1, 0, 0, -1, 1), residue=0.123, bit_levels=None):
+                 digits=(1, -1, 0, 1, 0, 0, -1, 1), residue=0.123, bit_levels=None,
+                 autozero=0.0042):
         self.time = grid()
         clock = [(CYCLE_ONE + (cycle - 12) * CLOCK_PERIOD + shift, level)
                  for cycle in range(20) for shift, level in ((0, VDD), (CLOCK_PERIOD / 2, 0))]
@@ -61,7 +62,9 @@ class Waves:
         self.waves["xadc.hi"] = steps(self.time, high)
         self.waves["xadc.lo"] = steps(self.time, low)
         end_of_eight = CYCLE_ONE + 8 * CLOCK_PERIOD
-        self.waves["xadc.vout"] = steps(self.time, [(end_of_eight - 50e-9, 0.8 + residue),
+        self.waves["xadc.vout"] = steps(self.time, [(CYCLE_ONE - 0.5e-6, 0.8 + autozero),
+                                                    (CYCLE_ONE + 5e-9, 0.8),
+                                                    (end_of_eight - 50e-9, 0.8 + residue),
                                                     (end_of_eight + 5e-9, 0.8)])
 
     def vector(self, name):
@@ -119,6 +122,13 @@ def test_last_residue_against_vcm(residue):
     assert read(Waves(residue=residue)).residue == pytest.approx(residue)
 
 
+@pytest.mark.parametrize("level", [0.0042, -0.0311])
+def test_autozero_level_at_end_of_sampling(level):
+    reading = read(Waves(autozero=level, residue=0.2))
+    assert reading.autozero == pytest.approx(level)
+    assert reading.residue == pytest.approx(0.2)
+
+
 def test_both_comparators_high_reads_zero():
     waves = Waves(digits=(0,) * 8)
     waves.waves["xadc.hi"] = [VDD] * len(waves.time)
@@ -131,7 +141,7 @@ def test_no_flip_phase_gives_no_digits():
     waves.waves["xadc.sel_f"] = [0.0] * len(waves.time)
     reading = read(waves)
     assert reading.code == 0b10010110
-    assert reading.digits is None and reading.residue is None
+    assert reading.digits is None and reading.residue is None and reading.autozero is None
 
 
 # -----------------------------------------------------------------------------

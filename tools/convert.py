@@ -22,14 +22,11 @@ KIT = "sky130A/libs.tech/combined/sky130.lib.spice"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
-def main(argv):
-    vin = float(argv[1]) if len(argv) > 1 else 0.9
-    trim_code = int(argv[2]) if len(argv) > 2 else 0
+def tt_converter(folder):
+    """A converter session at tt, 1.8 V and 27 C on the schematic of every block."""
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not os.path.isfile(os.path.join(pdk, KIT)):
-        print("PDK_ROOT does not hold sky130A", file=sys.stderr)
-        return 2
-    folder = tempfile.mkdtemp(prefix="alfric_convert_")
+        raise session.SpiceError("PDK_ROOT does not hold sky130A")
     header = os.path.join(folder, "header.spice")
     netlist = os.path.join(folder, "cells.spice")
     with open(header, "w", encoding="utf-8") as handle:
@@ -38,8 +35,18 @@ def main(argv):
         handle.write(f".include {os.path.join(pdk, CELLS)}\n")
         for leaf in LEAVES:
             handle.write(f".include {os.path.join(ROOT, 'cells', leaf + '.sp')}\n")
-    converter = session.SpiceConverter(ROOT, header, netlist, 1.8,
-                                       os.path.join(folder, "ngspice.log"))
+    return session.SpiceConverter(ROOT, header, netlist, 1.8, os.path.join(folder, "ngspice.log"))
+
+
+def main(argv):
+    vin = float(argv[1]) if len(argv) > 1 else 0.9
+    trim_code = int(argv[2]) if len(argv) > 2 else 0
+    folder = tempfile.mkdtemp(prefix="alfric_convert_")
+    try:
+        converter = tt_converter(folder)
+    except session.SpiceError as error:
+        print(error, file=sys.stderr)
+        return 2
     converter.set_trim(trim_code)
     for label in ("after reset", "next"):
         start = time.process_time()
