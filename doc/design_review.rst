@@ -20,11 +20,9 @@ simulated at the time.
 The fourth review read the first converter on transistors as netlists and
 waveforms at every corner and found R18 to R28.
 
-The sign-off run now holds the dc bench, the settle, loop, trimdac, opamp,
-ladder, comparator, clockgen and startup benches at every corner, the power
-bench at tt and the Icarus reset test of the sequencer. The mdac and trim
-benches with their mismatch samples are not in it yet, and their rows stand
-in signoff/pending.
+The sign-off run now holds the dc, trim and mdac benches, the settle, loop,
+trimdac, opamp, ladder, comparator, clockgen and startup benches at every
+corner, the power bench at tt and the Icarus reset test of the sequencer.
 
 2 Findings
 ----------
@@ -90,16 +88,17 @@ that now covers each case, or the step that brings it.
        unchanged.
      - Unit tests of the procedure on a converter model check the search
        input, the majority vote, an offset exactly between two trim levels
-       and garbled read-backs. The trim bench on transistors is not in the
-       sign-off run yet and comes with the mismatch rows.
+       and garbled read-backs. The trim bench runs the search on transistors
+       at every corner with four mismatch samples (row offset_trimmed).
    * - R5
      - The op-amp offset refers to the input as 63/128, not 1/2.
      - medium
      - A trim step is 6.25 mV at the op-amp input.
      - The trimdac bench, which scales its sweep by 63/128, at every corner.
-       The trim bench's confirmation of the factor from conversions at two
-       codes is not in the sign-off run yet and comes with the mismatch
-       rows.
+       The trim bench prints the factor from its conversions at two codes
+       against their auto-zero levels: 0.497 to 0.500, about 1% above 63/128
+       from the sampling capacitors' top-plate parasitics, so the trimdac
+       figures read about 1% low. Open in signoff/pending (trim_factor).
    * - R6
      - Probing at vfb alone missed the flip and sampling loops.
      - medium
@@ -148,9 +147,11 @@ that now covers each case, or the step that brings it.
      - The accepted window is codes 112 to 143, which holds the first trial
        over the whole trim range.
      - Unit tests of the procedure on a converter model with offsets near
-       +12 and -12 LSB and codes at both edges of the window. The two
-       transistor searches that stand for die offsets of +11 and -11 LSB are
-       not built yet and come with the mismatch rows.
+       +12 and -12 LSB and codes at both edges of the window, and
+       `make far-trim`, two transistor searches at tt whose input stands for
+       die offsets of +11 and -11 LSB. Both end inside the trim range (codes
+       -14 and +13) with the trimmed transition +0.29 and -0.34 LSB from the
+       ideal (README, section 4).
    * - R12
      - The trim polarity and the side on which the search ends were not
        defined, which can add a whole step of error.
@@ -200,19 +201,19 @@ that now covers each case, or the step that brings it.
        the doubling, settling and loop figures are taken at an end trim code
        as well as the centre.
      - The settle and loop benches at the centre and end trim codes at
-       every corner, and the opamp bench's gain at both end codes. The mdac
-       bench at the end codes comes with the mismatch rows.
+       every corner, the opamp bench's gain at both end codes, and the mdac
+       bench at the centre and both end codes with eight mismatch samples.
    * - R17
      - The offset read from one conversion cannot see the last comparator's
        offset, which moves the mid-scale transition by up to 0.12 LSB at the
        60 mV budget. A die just outside +-1.5 LSB could then pass.
      - medium
-     - The trim bench starts from that reading and locates the trimmed
-       transition with four more conversions that bisect 0.15 LSB either
-       side, within the same session.
-     - The trim bench with its mismatch samples. It is not in the sign-off
-       run yet and comes with the mismatch rows. An earlier version was run
-       before.
+     - The trim bench starts from that reading and brackets the trimmed
+       transition with three conversions within 0.25 LSB (125 mV over 128)
+       either side of it, in the same session. A transition outside that
+       window fails the bench.
+     - The trim bench at every corner with its four mismatch samples, and
+       unit tests of the bisection (tests/test_offset.py).
    * - R18
      - At ss_cold with code +15 the 97 mV trim voltage split the input pair
        2.3 to 16.2 uA, its transconductance fell to 0.54 of balanced and

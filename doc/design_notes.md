@@ -29,6 +29,8 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 19. **Comparator latch without an operating point.** With the strobe low both NOR inputs are low, and the operating point put q = qb = 0.90 V at tt and 0.77 V at ss_cold with 31 uA through the latch. Four skewed latches (weak holding devices on either side, a weak pull-down on q at l=2 and l=8) each landed on a state that depended on the solver's path, some still in the middle, and the pull-downs drew tens of uA. A held decision and the operating point are the same DC condition, so a bistable latch keeps its middle solution. An idle clear now pulls q low only after about 4 us without a decision: two long PMOS charge a 2 pF node that sa and sb empty at every decision. At the operating point the node sits at vdd and the latch has one solution, q = 0 and qb = vdd at every corner (comparator bench). Discharging the node from the strobe raised the kickback by 20 mV, so the decision outputs discharge it. The decision time rose by 0.5 to 0.9% from the added drain capacitance on q.
 20. **Strobe outlasting the gap.** In the first retimed clock generator the strobe end and the gap end were two inverter thresholds on one RC ramp, and the thresholds moved apart over the corners: the strobe ended 1.04 ns after the gap at ss_cold. The gap now ends a second short RC ramp after the strobe-end crossing, so the strobe always ends first.
 21. **Break-before-make resting on the logic's delay.** The clock generator gated the selects with its enables, which is safe only when a select changes after the enable has fallen. With the sequencer model's delay at a flip-flop's 0.5 ns, pa and pb pulsed to the rail for 2.4 ns at every phase change, c1o and c2o stayed closed 0.5 ns into the next phase and az led smp by 0.3 ns (clockgen bench, bbm_min -0.40 ns at tt). Each select now passes a clocked inverter that is transparent only while the clock is low and after the strobe has ended, so a new select reaches the decode after every enable has fallen and the comparators have decided. With the latch opening at the strobe's start instead, fbk and c1x closed while the comparators regenerated, and the residue held in each B phase read 56 to 63 mV low at ss_cold and ss_hot (settle bench). bbm_min is now 4.15 ns at tt and 4.15 to 6.51 ns over the corners, with selects 0 to 1 ns after the edge.
+22. **Retimed phase left between the rails.** In the first trim bench with mismatch samples, sample 2 at ss_cold read the op-amp offset as +0.27, +0.12 and -0.03 LSB in three conversions at one trim code, and no bisection found the transition. Its residues doubled in every A phase but not in B phases: phase_a stayed at 0.75 V for the first half of each B phase and only fell when the clock went low, so C2 kept sampling instead of transferring. The pull-down of each retiming latch was gated by the gap's RC ramp itself, which ends the gap when it reaches mid-supply, so at ss_cold its n device barely conducted inside the gap. Without mismatch the same node stopped at 0.43 V (clockgen bench, retime_error_v 0.66 V at ss_cold). The pull-down now takes tail_top, the full-swing end of the strobe before the RC, and the phases reach their rails within the gap (retime_error_v 0.145 V at ss_cold, C2 transfers double again in that sample). The clockgen bench prints the largest distance of a retimed phase from its select 100 ns after each rising edge, and the project row retime_level holds it.
+23. **Trim factor above 63/128.** The trim bench reads the op-amp's auto-zero level at the end of the sampling cycle next to each conversion's offset, and their ratio between trim codes 0 and 8 codes away is 0.4974 to 0.4984 at tt and ss_cold, not 63/128 = 0.4922 (trim bench runs, schematic). With every digit equal the ratio is 0.4974 from codes -16 to +15 (scratch run at tt). Each sampling capacitor's top plate carries about 1% of its capacitance in switch junctions and wiring, which charges from vcm to the summing node's level in every transfer and adds that charge to the offset's. The trimdac bench scales its sweep by 63/128, so its trim_step and trim_range read about 1.05% low on the schematic; its largest step of 0.795 LSB is about 0.803 LSB at the input. The factor will move again with the drawn core's parasitics, so the trimdac bench is not rescaled by a figure from another run; the item stands in signoff/pending.
 
 ## 2 Logic and simulation
 
