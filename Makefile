@@ -11,7 +11,7 @@ BUILD    := build
 RTL      := rtl/alfric_seq.sv
 COSIM    := $(BUILD)/cosim/alfric_cosim.so
 
-.PHONY: all convert cosim logic-test reset-test reset-check test-unit signoff test clean
+.PHONY: all convert cosim logic-test reset-test reset-check crossings test-unit signoff test clean
 
 all: convert
 
@@ -82,6 +82,30 @@ reset-test: $(RTL) rtl/tb/alfric_reset_tb.sv
 
 reset-check: $(COSIM)
 	$(PYTHON) tools/reset_check.py $(BUILD)/reset_check
+
+# -----------------------------------------------------------------------------
+# Block benches at the crossings, outside CI, about 40 CPU-minutes
+# -----------------------------------------------------------------------------
+
+CROSSINGS      := ff_hot_1v62,ff_cold_1v98,ss_cold_low_rc,ff_hot_high_rc
+BLOCK_BENCHES  := ladder opamp loop settle trimdac comparator clockgen startup
+SKEWED_BENCHES := comparator clockgen
+
+# Two runs at a time, since the machine is shared. The trim DAC runs without
+# mismatch, and crossings/crossings.toml judges its two rows there.
+crossings:
+	rm -rf $(BUILD)/crossings
+	mkdir -p $(BUILD)/crossings
+	status=0; \
+	/usr/bin/time -f "%e s wall, %U s user, %S s system" -o $(BUILD)/crossings/cpu.txt \
+	    sh -c 'status=0; \
+	        signoff sim crossings/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) \
+	            --samples 0 -j 2 --out $(BUILD)/crossings/corners || status=1; \
+	        signoff sim crossings/crossings.toml $(SKEWED_BENCHES) --corner sf,fs \
+	            -j 2 --out $(BUILD)/crossings/skewed || status=1; \
+	        exit $$status' > $(BUILD)/crossings/summary.txt 2>&1 || status=$$?; \
+	cat $(BUILD)/crossings/summary.txt; echo; echo "CPU of the run: $$(cat $(BUILD)/crossings/cpu.txt)"; \
+	exit $$status
 
 # -----------------------------------------------------------------------------
 # Product Python code
