@@ -84,7 +84,7 @@ reset-check: $(COSIM)
 	$(PYTHON) tools/reset_check.py $(BUILD)/reset_check
 
 # -----------------------------------------------------------------------------
-# Block benches at the crossings, outside CI, about 40 CPU-minutes
+# Block benches at the crossings, outside CI, about 26 CPU-minutes
 # -----------------------------------------------------------------------------
 
 CROSSINGS      := ff_hot_1v62,ff_cold_1v98,ss_cold_low_rc,ff_hot_high_rc
