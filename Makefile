@@ -104,7 +104,7 @@ crossings:
 	        signoff sim crossings/crossings.toml $(SKEWED_BENCHES) --corner sf,fs \
 	            -j 2 --out $(BUILD)/crossings/skewed || status=1; \
 	        exit $$status' > $(BUILD)/crossings/summary.txt 2>&1 || status=$$?; \
-	cat $(BUILD)/crossings/summary.txt; echo; echo "CPU of the run: $$(cat $(BUILD)/crossings/cpu.txt)"; \
+	cat $(BUILD)/crossings/summary.txt; echo; echo "CPU of the run: $$(tail -n 1 $(BUILD)/crossings/cpu.txt)"; \
 	exit $$status
 
 # -----------------------------------------------------------------------------
@@ -115,4 +115,4 @@ test-unit:
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/rtl $(BUILD)/reset_check
+	rm -rf $(BUILD)/cosim $(BUILD)/rtl $(BUILD)/reset_check $(BUILD)/crossings
