@@ -37,7 +37,7 @@ The following table gives each row's figure at the four crossings of supply, tem
 | pair_linearity | at least 0.8 | 0.970 | 0.925 | 0.903 | 0.963 | met |
 | folding_headroom | at least 1.3 | 1.593 | 1.563 | 1.493 | 1.635 | met |
 | vcm_filter | at most 150 ns | 73.1 ns | 67.0 ns | 65.9 ns | 123.0 ns | met |
-| latch_state_q | within 0.1 V of ground | 0.14 mV | 0.04 uV | 0 V | 0.23 mV | met |
+| latch_state_q | within 0.1 V of ground | 0.14 mV | 0.04 uV | 0.001 uV | 0.23 mV | met |
 | latch_state_qb | at least 1.5 V | 1.62 V | 1.98 V | 1.62 V | 1.98 V | met |
 | break_before_make | at least 1 ns | 4.10 ns | 2.90 ns | 3.50 ns | 8.03 ns | met |
 | gain_end_codes | at least 86 dB | **84.90 dB** | 96.53 dB | 96.16 dB | 89.23 dB | missed at ff_hot_1v62 |
@@ -63,7 +63,7 @@ The benches print further figures that no row judges. The following table gives 
 
 Every decision is within the 5 ns budget and every offset far inside the +-125 mV that the redundancy corrects. The upper comparator's offset at ff_cold_1v98 (-4.24 mV, where every other case reads about +0.26 mV) was not traced.
 
-## 3 Failures
+## 3 Failures and margins
 
 ### 3.1 Settling at ff_hot_1v62
 
@@ -106,17 +106,17 @@ The following figures meet their rows with less margin than at the locked corner
 
 ## 4 Run
 
-The whole set was run once with `make crossings` on commit e20ac12, every block as its schematic, with two ngspice runs at a time on the 8 cores. It took 776 s of wall time and 1548 s of CPU time (user and system time of the run and its children), which is 25.8 CPU-minutes. The following table gives each bench's wall time a run, from its files' times, which on this machine is about its CPU time.
+The whole set was run with `make crossings` on commit d0ffafc, every block as its schematic, with two ngspice runs at a time on the 8 cores, which other work shared. It took 873 s of wall time and 1738 s of CPU time (user and system time of the run and its children), which is 29.0 CPU-minutes. An earlier run of the same configuration and circuits on commit e20ac12 gave the same figures in 776 s of wall time and 25.8 CPU-minutes. The following table gives each bench's time a run in the later run, from its files' times. Each run is one ngspice process on a core of its own, so this is about its CPU time.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| settle | 4 | 74 to 106 s |
-| clockgen | 6 | 79 to 94 s |
-| comparator | 6 | 75 to 88 s |
-| loop | 4 | 14 to 21 s |
-| opamp | 4 | 8 to 19 s |
-| trimdac | 4 | 12 to 18 s |
-| ladder | 4 | 2 to 3 s |
-| startup | 4 | 1 to 2 s |
+| comparator | 6 | 81 to 119 s |
+| clockgen | 6 | 90 to 106 s |
+| settle | 4 | 75 to 89 s |
+| opamp | 4 | 12 to 28 s |
+| loop | 4 | 14 to 24 s |
+| trimdac | 4 | 16 to 24 s |
+| ladder | 4 | 2 to 4 s |
+| startup | 4 | 1 s |
 
 The converter benches (dc, power) are not block benches and were not run at the crossings. The mdac and trim benches are not in the sign-off configuration yet, so the doubling error and the trimmed offset at the crossings are not measured. No mismatch samples were run, and the locked corners were not run again.
