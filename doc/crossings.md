@@ -61,7 +61,7 @@ The benches print further figures that no row judges. The following table gives 
 | sf | 1.62 ns | 2.12 ns | 0.26 mV | 0.26 mV | 510 mV | 8.94 ns | 18.4 ns |
 | fs | 1.67 ns | 2.77 ns | 0.26 mV | 0.27 mV | 444 mV | 13.05 ns | 23.8 ns |
 
-Every decision is within the 5 ns budget and every offset far inside the +-125 mV that the redundancy corrects. The upper comparator's offset at ff_cold_1v98 (-4.24 mV, where every other case reads about +0.26 mV) was not traced.
+Every decision is within the 5 ns budget and every offset far inside the +-125 mV that the redundancy corrects. The upper comparator's offset at ff_cold_1v98 (-4.24 mV, where every other case reads about +0.26 mV) comes from decisions that are not monotonic near the threshold. A scratch copy of the bench that wrote q out decided high at -3.74 mV, low at -0.74 mV, high at +0.26 mV, low at +1.26 mV and high from +3.76 mV on, and its first flip, from which the offset is taken, came one strobe later than in the run above. Either the comparator keeps some memory of its last decision at this crossing or the integration jumps between the latch's two states. This was not traced further, and errors of a few millivolts are far inside the redundancy.
 
 ## 3 Failures and margins
 
@@ -102,7 +102,7 @@ At ff_cold_1v98 the startup bench prints settle_us = 0.00043, which signoff repo
 
 ### 3.4 Narrow margins
 
-The following figures meet their rows with less margin than at the locked corners. The sampling loop's phase margin at ss_cold_low_rc is 61.06 deg at the centre code (65.7 deg at ss_cold). The low Miller capacitor and nulling resistor raise that loop's unity-gain frequency from 7.1 MHz at ss_cold to 11.1 MHz, nearer the higher poles. Break-before-make at ff_cold_1v98 is 2.90 ns, the least of every crossing and locked corner, with the shortest gap (14.5 ns), since the fast devices and low passives shorten the clock generator's RC delays.
+Two figures meet their rows with less margin than at the locked corners. The sampling loop's phase margin at ss_cold_low_rc is 61.06 deg at the centre code (65.7 deg at ss_cold). The low Miller capacitor and nulling resistor raise that loop's unity-gain frequency from 7.1 MHz at ss_cold to 11.1 MHz, nearer the higher poles. Break-before-make at ff_cold_1v98 is 2.90 ns, the least of every crossing and locked corner, with the shortest gap (14.5 ns), since the fast devices and low passives shorten the clock generator's RC delays.
 
 ## 4 Run
 
