@@ -77,7 +77,7 @@ The settle bench gives the following settling times at ff_hot_1v62, against 600 
 
 The step itself settles in about 200 ns. After that the residue ramps at a constant rate for the rest of the phase, 1.3 mV/us with vout at 1.30 V and about 10 mV/us with vout at 1.38 V (the held residue at code +15), while with vout at 0.30 V it settles to 0.1 mV within 400 ns. The ramp is leakage into the summing node. The PMOS half of the auto-zero switch (Xazp in the MDAC core, LVT, w=4 l=0.35) sits between x at 0.80 V and vfb, and when it is off its gate is at vdd. At 1.62 V and vout 1.30 V its source is only 0.32 V below its gate, and at ff and 125 C it then carries 1.23 nA (scratch copy of the settle deck at ff_hot_1v62, drain current printed over the amplify phase). On Cf of 1 pF that is the 1.2 mV/us that is seen. The same deck without Xazp settles to 0.1 mV within 300 ns. At 1.98 V the gate is 0.68 V above the source and the leakage is negligible, so the locked ff_hot corner passes.
 
-The ramp also leaves the residue low at the end of each phase, by about 1.3 mV with vout at 1.30 V and 10 mV at 1.38 V. The dc bench was not run at this crossing, so its effect on the codes is not measured.
+The ramp also leaves the residue low at the end of each phase, by about 1 mV with vout at 1.30 V and 9 mV at 1.38 V. The dc bench was not run at this crossing, so its effect on the codes is not measured.
 
 The fix must cut the leakage of the switch by more than about 40 times at vout 1.38 V without adding resistance to the sampling loop, whose phase margin is 61.06 deg at ss_cold_low_rc (section 3.4). The following attempts were made in scratch copies of the settle deck at ff_hot_1v62 and the loop deck at ss_cold_low_rc. None is in the circuit.
 
@@ -86,7 +86,7 @@ The fix must cut the leakage of the switch by more than about 40 times at vout 1
 | as drawn, 2/4 um LVT pair | 1.23 nA | 61.06 deg | +0.496 V |
 | PMOS at l=1 (w=4) | 0.0077 nA | 32.45 deg (35.78 deg at ss_cold) | +0.495 V |
 | PMOS at w=12 l=1 | not simulated | 46.75 deg | not simulated |
-| two pairs in series (2/4 and 4/8 um), midpoint to vcm through an NMOS while off | about 0 | 55.08 deg | +0.494 V |
+| two pairs in series (2/4 and 4/8 um), midpoint to vcm through an LVT NMOS (w=1 l=0.15) while off | about 0 | 55.08 deg | +0.494 V |
 | two pairs in series (4/8 and 8/16 um), midpoint clamped likewise | about 0 | 66.50 deg | +0.488 V |
 | two pairs in series (2/4 and 16/32 um), midpoint clamped likewise | about 0 | 59.33 deg | +0.487 V |
 
@@ -94,7 +94,7 @@ The series switch with a clamped midpoint (the usual T-switch) removes the ramp,
 
 ### 3.2 Op-amp gain at ff_hot_1v62
 
-The opamp bench gives 84.90 dB at code -16 with the output at 1.30 V, and 85.18 dB at the centre code, against the 86 dB that the doubling budget asks for. At 0.80 V out the gain is 92.8 dB. The output stage's PMOS load (XMOL, w=96 l=2) has 0.32 V across it at 1.62 V, only 92 mV above its saturation voltage of 0.228 V at the 77 uA that the ff and 125 C bias gives. Its output conductance rises from 1.3 uS at 0.80 V out to 11.7 uS at 1.30 V, and with the 4.4 uS of the driver (XMO) the stage's gain falls by 7.6 dB of the 7.9 dB measured (scratch copy of the opamp deck with each device's operating point printed). At 84.9 dB the finite-gain share of the doubling error is 0.0120% against the budget's 0.0105%, which the 0.07% row can still hold. The smallest remedy is to lower XMOL's saturation voltage with a larger W/L at the same current, which needs its own reference branch, since XMOL mirrors XMPB with the folding sources. The residue amplifier's doubling at this crossing decides whether a change is needed.
+The opamp bench gives 84.90 dB at code -16 with the output at 1.30 V, and 85.18 dB at the centre code, against the 86 dB that the doubling budget asks for. At 0.80 V out the gain is 92.8 dB. The output stage's PMOS load (XMOL, w=96 l=2) has 0.32 V across it at 1.62 V, only 92 mV above its saturation voltage of 0.228 V at the 77 uA that the bias gives at this crossing. Its output conductance rises from 1.3 uS at 0.80 V out to 11.7 uS at 1.30 V, and with the 4.4 uS of the driver (XMO) the stage's gain falls by 7.6 dB of the 7.9 dB measured (scratch copy of the opamp deck with each device's operating point printed). At 84.9 dB the finite-gain share of the doubling error is 0.0120% against the budget's 0.0105%, which the 0.07% row can still hold. The smallest remedy is to lower XMOL's saturation voltage with a larger W/L at the same current, which needs its own reference branch, since XMOL mirrors XMPB with the folding sources. The mdac bench at this crossing decides whether a change is needed.
 
 ### 3.3 bias_startup not judged by signoff
 
