@@ -104,6 +104,21 @@ At ff_cold_1v98 the startup bench prints settle_us = 0.00043, which signoff repo
 
 Two figures meet their rows with less margin than at the locked corners. The sampling loop's phase margin at ss_cold_low_rc is 61.06 deg at the centre code (65.7 deg at ss_cold). The low Miller capacitor and nulling resistor raise that loop's unity-gain frequency from 7.1 MHz at ss_cold to 11.1 MHz, nearer the higher poles. Break-before-make at ff_cold_1v98 is 2.90 ns, the least of every crossing and locked corner, with the shortest gap (14.5 ns), since the fast devices and low passives shorten the clock generator's RC delays.
 
+### 3.5 Clock generator after the retiming change
+
+After that run the retiming latches of the clock generator were changed, so that each retimed phase reaches its rail within the gap (design notes, section 1 item 22), and the clockgen bench gained the figure retime_error_v with the project row retime_level (at most 0.3 V). The clockgen bench alone was run again at all six crossings on the changed circuit (`signoff sim crossings/crossings.toml clockgen`, schematic, no mismatch). Both rows are met, as the following table shows.
+
+| Crossing | break_before_make | retime_level |
+|---|---|---|
+| ff_hot_1v62 | 3.90 ns | 0.148 V |
+| ff_cold_1v98 | 2.75 ns | 0.190 V |
+| ss_cold_low_rc | 3.38 ns | 0.145 V |
+| ff_hot_high_rc | 7.74 ns | 0.195 V |
+| sf | 3.31 ns | 0.215 V |
+| fs | 4.75 ns | 0.221 V |
+
+The other benches were not run again, because the change does not touch their circuits.
+
 ## 4 Run
 
 The whole set was run with `make crossings` on commit d0ffafc, every block as its schematic, with two ngspice runs at a time on the 8 cores, which other work shared. It took 873 s of wall time and 1738 s of CPU time (user and system time of the run and its children), which is 29.0 CPU-minutes. An earlier run of the same configuration and circuits on commit e20ac12 gave the same figures in 776 s of wall time and 25.8 CPU-minutes. The following table gives each bench's time a run in the later run, from its files' times. Each run is one ngspice process on a core of its own, so this is about its CPU time.
