@@ -117,7 +117,7 @@ After that run the retiming latches of the clock generator were changed, so that
 | sf | 3.31 ns | 0.215 V |
 | fs | 4.75 ns | 0.221 V |
 
-The other benches were not run again, because the change does not touch their circuits.
+The settle bench, whose testbench also holds the clock generator, and the other benches were not run again on the changed circuit.
 
 ## 4 Run
 
