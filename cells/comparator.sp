@@ -37,7 +37,18 @@ XMrgn   rg    rn    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.14
 
 * ---------------------------------------------------------------- tail
 * Long tail limits the peak current and the kickback, still 2.7 ns at 1 mV at ss_cold
-XMtail  tail  tg    vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMtail  tail  tg    tsrc  vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMcut   tsrc  open  vss   vss  sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ wide, so the tail keeps its headroom
+
+* ---------------------------------------------------------------- tail cut-off
+* open = NOR of sa and sb. The tail opens once either side has decided, so
+* the settled latch only holds charge until the reset. While it conducted,
+* one long simulator step near the strobe's fall could settle it in the
+* opposite state.
+XMop1   ops   sa    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMop2   open  sb    ops   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMon1   open  sa    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XMon2   open  sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------- input pair
 * LVT keeps headroom at the 0.675 V common mode at ss_cold, L = 0.3 halves the offset of minimum length
