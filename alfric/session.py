@@ -31,6 +31,10 @@ RUN_CONVERSIONS = 16
 # They are fixed here, so no setting of the environment changes a sign-off run.
 MAX_STEP = 0.0
 OPTIONS = "klu method=gear"
+# ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, so the
+# sequencer's d_cosim held every step to a seventh of the usual truncation
+# error. xtrtol raises it to 3 again; at 7 late digits and residues moved.
+TRUNCATION_TOLERANCE = 3
 
 
 class SpiceError(RuntimeError):
@@ -91,6 +95,7 @@ class Session:
         self._callbacks = (_SEND_CHAR(self._on_char), _SEND_STAT(self._on_stat), _EXIT(self._on_exit))
         self._lib.ngSpice_Init(*self._callbacks, None, None, None, None)
         self.command("set num_threads=1")
+        self.command(f"set xtrtol={TRUNCATION_TOLERANCE}")
         array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
         if self._lib.ngSpice_Circ(array) != 0 or self._exited:
             raise SpiceError("ngspice could not load the circuit:\n" + self.errors())
