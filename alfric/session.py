@@ -25,11 +25,13 @@ CONVERSION_TIME = 10 * CLOCK_PERIOD
 FIRST_VALID = 12e-6
 READ_DELAY = 0.25 * CLOCK_PERIOD
 RUN_CONVERSIONS = 16
-# No step limit: the clock edges and the logic events set the breakpoints.
+# Without a largest step ngspice limits the step to tstep (10 ns), which sets
+# most points between the clock edges. 20 ns keeps the last residue within
+# 1.3 mV; 40 ns moved it by 8 mV and changed a late digit.
 # KLU is the faster solver here; Gear integration, because the trapezoidal
 # rule flipped a settled comparator latch in one step (design notes, 3).
 # They are fixed here, so no setting of the environment changes a sign-off run.
-MAX_STEP = 0.0
+MAX_STEP = 20e-9
 OPTIONS = "klu method=gear"
 # ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, so the
 # sequencer's d_cosim held every step to a seventh of the usual truncation
