@@ -154,21 +154,24 @@ Csela sel_a 0 5f
 Cselb sel_b 0 5f
 
 * ---------------------------------------------------------------- forced levels
-* Each level changes 3 ns after the rising edge that starts its phase,
-* inside the gap and before the sub-DAC gates open.
-Vhi   hs  0 pwl(0 0 6.503u 0 6.504u {vdd} 8.503u {vdd} 8.504u 0 14.503u 0
-+ 14.504u {vdd} 16.503u {vdd} 16.504u 0 20.503u 0 20.504u {vdd} 21.503u {vdd}
-+ 21.504u 0 23.503u 0 23.504u {vdd} 24.503u {vdd} 24.504u 0 27.503u 0
-+ 27.504u {vdd} 28.503u {vdd} 28.504u 0 30.503u 0 30.504u {vdd} 31.503u {vdd}
-+ 31.504u 0 33.503u 0 33.504u {vdd} 34.503u {vdd} 34.504u 0 38.503u 0
-+ 38.504u {vdd} 40.503u {vdd} 40.504u 0 47.503u 0 47.504u {vdd})
-Vlo   ls  0 pwl(0 0 1.503u 0 1.504u {vdd} 3.503u {vdd} 3.504u 0 4.503u 0
-+ 4.504u {vdd} 5.503u {vdd} 5.504u 0 11.503u 0 11.504u {vdd} 12.503u {vdd}
-+ 12.504u 0 17.503u 0 17.504u {vdd} 19.503u {vdd} 19.504u 0 22.503u 0
-+ 22.504u {vdd} 23.503u {vdd} 23.504u 0 28.503u 0 28.504u {vdd} 29.503u {vdd}
-+ 29.504u 0 34.503u 0 34.504u {vdd} 35.503u {vdd} 35.504u 0 41.503u 0
-+ 41.504u {vdd} 42.503u {vdd} 42.504u 0 43.503u 0 43.504u {vdd} 44.503u {vdd}
-+ 44.504u 0 46.503u 0 46.504u {vdd} 47.503u {vdd} 47.504u 0)
+* Each level changes 10 ns after the rising edge that starts its phase, in
+* the strobe as a comparator's decision would. The last phase's sub-DAC
+* switch opens up to 5 ns after the edge (ss_hot), and a level that changes
+* before then drives the floating top plate of C1 above vdd, whose switch
+* then leaks charge into the summing node.
+Vhi   hs  0 pwl(0 0 6.51u 0 6.511u {vdd} 8.51u {vdd} 8.511u 0 14.51u 0
++ 14.511u {vdd} 16.51u {vdd} 16.511u 0 20.51u 0 20.511u {vdd} 21.51u {vdd}
++ 21.511u 0 23.51u 0 23.511u {vdd} 24.51u {vdd} 24.511u 0 27.51u 0
++ 27.511u {vdd} 28.51u {vdd} 28.511u 0 30.51u 0 30.511u {vdd} 31.51u {vdd}
++ 31.511u 0 33.51u 0 33.511u {vdd} 34.51u {vdd} 34.511u 0 38.51u 0
++ 38.511u {vdd} 40.51u {vdd} 40.511u 0 47.51u 0 47.511u {vdd})
+Vlo   ls  0 pwl(0 0 1.51u 0 1.511u {vdd} 3.51u {vdd} 3.511u 0 4.51u 0
++ 4.511u {vdd} 5.51u {vdd} 5.511u 0 11.51u 0 11.511u {vdd} 12.51u {vdd}
++ 12.511u 0 17.51u 0 17.511u {vdd} 19.51u {vdd} 19.511u 0 22.51u 0
++ 22.511u {vdd} 23.51u {vdd} 23.511u 0 28.51u 0 28.511u {vdd} 29.51u {vdd}
++ 29.511u 0 34.51u 0 34.511u {vdd} 35.51u {vdd} 35.511u 0 41.51u 0
++ 41.511u {vdd} 42.51u {vdd} 42.511u 0 43.51u 0 43.511u {vdd} 44.51u {vdd}
++ 44.511u 0 46.51u 0 46.511u {vdd} 47.51u {vdd} 47.511u 0)
 Ehib  hbs 0 vol='vdd - v(hs)'
 Elob  lbs 0 vol='vdd - v(ls)'
 Rhi   hs  hi  100
