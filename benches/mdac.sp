@@ -28,10 +28,10 @@ mdac residue doubling error through C1 and C2
 *   42.5u   -16  -0.305  A- B0
 *   45.5u   -16  -0.180  A- B+
 *
-* Only the first transfer of a frame is free of the op-amp's offset, which is
-* about 0.1 V at an end code, and a region's two points must share one kind.
-* Every residue lies at least 10 mV, plus its share of a 12.5 mV offset
-* spread, inside the region of its level.
+* Only the first transfer of a frame is free of the op-amp's offset (about
+* 0.1 V at an end code), so the two points of a region come from transfers of
+* one kind. Every residue lies at least 10 mV inside the region of its level,
+* plus its share of a 12.5 mV spread of that offset.
 
 * ---------------------------------------------------------------- input
 * Each value changes 0.9 us before the sampling phase that takes it.
