@@ -11,7 +11,7 @@ BUILD    := build
 RTL      := rtl/alfric_seq.sv
 COSIM    := $(BUILD)/cosim/alfric_cosim.so
 
-.PHONY: all convert cosim logic-test reset-test reset-check far-trim crossings test-unit signoff test clean
+.PHONY: all convert cosim logic-test reset-test reset-check far-trim crossings mdac test-unit signoff test clean
 
 all: convert
 
@@ -120,6 +120,20 @@ crossings:
 	exit $$status
 
 # -----------------------------------------------------------------------------
+# Residue doubling error at the four corners with eight mismatch samples each,
+# outside CI: 32 runs of about 4 minutes
+# -----------------------------------------------------------------------------
+
+MDAC_JOBS ?= 4
+
+mdac:
+	rm -rf $(BUILD)/mdac
+	mkdir -p $(BUILD)
+	status=0; signoff sim sweeps/mdac.toml mdac --corner tt,ss_cold,ss_hot,ff_hot -j $(MDAC_JOBS) \
+	    --out $(BUILD)/mdac > $(BUILD)/mdac.log 2>&1 || status=$$?; \
+	cat $(BUILD)/mdac.log; exit $$status
+
+# -----------------------------------------------------------------------------
 # Product Python code
 # -----------------------------------------------------------------------------
 
@@ -127,4 +141,4 @@ test-unit:
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 clean:
-	rm -rf $(BUILD)/cosim $(BUILD)/rtl $(BUILD)/reset_check $(BUILD)/far_trim $(BUILD)/crossings
+	rm -rf $(BUILD)/cosim $(BUILD)/rtl $(BUILD)/reset_check $(BUILD)/far_trim $(BUILD)/crossings $(BUILD)/mdac $(BUILD)/mdac.log
