@@ -31,6 +31,9 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 21. **Break-before-make resting on the logic's delay.** The clock generator gated the selects with its enables, which is safe only when a select changes after the enable has fallen. With the sequencer model's delay at a flip-flop's 0.5 ns, pa and pb pulsed to the rail for 2.4 ns at every phase change, c1o and c2o stayed closed 0.5 ns into the next phase and az led smp by 0.3 ns (clockgen bench, bbm_min -0.40 ns at tt). Each select now passes a clocked inverter that is transparent only while the clock is low and after the strobe has ended, so a new select reaches the decode after every enable has fallen and the comparators have decided. With the latch opening at the strobe's start instead, fbk and c1x closed while the comparators regenerated, and the residue held in each B phase read 56 to 63 mV low at ss_cold and ss_hot (settle bench). bbm_min is now 4.15 ns at tt and 4.15 to 6.51 ns over the corners, with selects 0 to 1 ns after the edge.
 22. **Retimed phase left between the rails.** In the first trim bench with mismatch samples, sample 2 at ss_cold read the op-amp offset as +0.27, +0.12 and -0.03 LSB in three conversions at one trim code, and no bisection found the transition. Its residues doubled in every A phase but not in B phases: phase_a stayed at 0.75 V for the first half of each B phase and only fell when the clock went low, so C2 kept sampling instead of transferring. The pull-down of each retiming latch was gated by the gap's RC ramp itself, which ends the gap when it reaches mid-supply, so at ss_cold its n device barely conducted inside the gap. Without mismatch the same node stopped at 0.43 V (clockgen bench, retime_error_v 0.66 V at ss_cold). The pull-down now takes tail_top, the full-swing end of the strobe before the RC, and the phases reach their rails within the gap (retime_error_v 0.145 V at ss_cold, C2 transfers double again in that sample). The clockgen bench prints the largest distance of a retimed phase from its select 100 ns after each rising edge, and the project row retime_level holds it.
 23. **Trim factor above 63/128.** The trim bench reads the op-amp's auto-zero level at the end of the sampling cycle next to each conversion's offset, and their ratio between trim codes 0 and 8 codes away is 0.4974 to 0.4984 at tt and ss_cold, not 63/128 = 0.4922 (trim bench runs, schematic). With every digit equal the ratio is 0.4974 from codes -16 to +15 (scratch run at tt). Each sampling capacitor's top plate carries about 1% of its capacitance in switch junctions and wiring, which charges from vcm to the summing node's level in every transfer and adds that charge to the offset's. The trimdac bench scales its sweep by 63/128, so its trim_step and trim_range read about 1.05% low on the schematic; its largest step of 0.795 LSB is about 0.803 LSB at the input. The factor will move again with the drawn core's parasitics, so the trimdac bench is not rescaled by a figure from another run; the item stands in signoff/pending.
+24. **Comparator latch settled in its other state by a long step.** With looser truncation tolerances the lower comparator's settled StrongARM latch went from oa 1.80 V, ob 0.03 V to 0.28 V, 1.70 V in one 0.90 ns step about 16 ns into the strobe, with vout 254 mV from the threshold. A retry after a rejected step restarts Newton from a point where the latch is in reset, and with its tail conducting the latch has two solutions there. A NOR of sa and sb now opens a series switch under the tail once a side has decided, so the settled latch only holds charge until the reset. It costs 2% more Newton iterations at the default settings, the decision at 1 mV takes 2.48 ns for 2.35 ns at tt and 4.21 ns for 4.00 ns at ss_cold, and the kickback on 20 kOhm fell from 490 to 403 mV at tt (comparator bench). At reltol 2e-3 the upper comparator still flipped this way, because the NOR reopened the tail, so that setting stays out.
+25. **Doubling error through C1 above the limit.** The mdac bench gives 0.046 to 0.097% through C1 at ff_hot over its eight mismatch samples, against 0.07%, and 0.069% there without mismatch, while C2 stays below 0.023%. The worst figure comes every time from the region of C1's second A transfers. Their two points carry offsets about 0.1 mV apart, which over the 0.1 V between the points reads as a slope error, so the offset of a transfer seems to depend on the phases before it. The cause is not found (make mdac runs on the clock generator before the change of item 22).
+26. **C2 transfers carry more offset than C1 transfers.** After the change of item 22 each B transfer at tt adds about 8.2 mV to the residue against 3.6 mV for an A transfer and 3.06 mV of auto-zero level, where before both added about 3.5 mV (scratch runs of two conversions on the tree before and after the change). C1 joins the summing node when phase_b falls in the gap, and C2 only when en_e rises at the gap's end, one RC lead before its sub-DAC switch closes, so the two capacitors see different switching orders. The extra offset is constant over the residue in the runs made, so the trim removes it, but the mid-scale offset at tt rose from +0.47 to +0.87 LSB with the trim at code 0.
 
 ## 2 Logic and simulation
 
@@ -51,6 +54,8 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 14. **Settle bench's own check failed at the slow corners.** The first version of settle_post.py required the residue held in each B phase to end within 0.1 V of +0.5 V, and failed at ss_cold and ss_hot with +0.347 V at code -16. C2 samples vout without auto-zero, so the held residue carries the op-amp's offset with the trim shift, up to about 0.15 V at an end code. The check now allows 0.25 V there and keeps 0.1 V on the two steps, which start from an auto-zeroed flip.
 15. **Mismatch draws of scratch decks.** A deck copied out of a sign-off run folder and run by hand in ngspice drew other mismatch samples than the same deck under signoff, because the kit's Monte Carlo parameters depend on the compatibility mode. A scratch deck repeats the sign-off draw only with `set ngbehavior=hsa` in its .spiceinit.
 16. **Transient in the op-amp's gain bench.** A slewing and settling transient at the end codes stopped with 'timestep too small' and cost 167 s, so the opamp bench is DC only. Its servo that sets the output level has a gain of 1000, because a unity servo let the end codes' 97 mV input shift move the output levels by as much.
+17. **mdac bench points of two kinds.** The first phase plan of the mdac bench fitted offset-free and offset-carrying C1 transfers in one region and gave C1 slopes 0.7% to 63% off. Only the first A transfer after a flip is free of the op-amp offset, because C1 stays on the summing node from F into that A phase, while every later transfer starts from a capacitor that sampled with its top plate at vcm. Each region's pair of points is now one kind of transfer, and the post script stops with an error when a region mixes them.
+18. **Forced sub-DAC levels changed too early.** In the mdac bench the forced levels first changed 3 ns after the clock edge, as in the settle bench. At ss_hot the last phase's sub-DAC switch opens about 4.5 ns after the edge, so the change drove C1's bottom plate from VRL to VRH with its top plate floating, to 1.9 V at a 1.62 V supply, and charge leaked into the summing node: C2 read 5.66% at code +15 and the residue came out 14 mV low. The levels now change 10 ns after the edge, inside the strobe. The settle bench still changes them at 3 ns (signoff/pending).
 
 ## 3 Simulation time and method
 
@@ -61,4 +66,5 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 5. **Integration settings that break conversions.** Three settings cut the CPU time of a conversion and were measured against the default (Gear, reltol 1e-3, chgtol 1e-14, largest step 10 ns) with `tools/convert.py` at tt. The trapezoidal rule cost 37.6 s against 41.8 s but changed the digits of the second conversion at 0.9 V (D1 from +1 to 0), so the latch problem of item 2 is not gone. A charge tolerance of 1e-13 C cost 23.1 s and moved the last residue at 0.9 V by 1.9 mV, but at 0.342 V it gave code 12 for the ideal 10 with a last residue of -796 mV, where the default gives code 10 and -7.4 mV (digit 5 became +1 for -1). 3e-13 C cost 14.0 s and moved the last residue by 11 mV. A largest step of 20 ns or 40 ns with chgtol 1e-13 gave codes 154 and 55 for 153. None of these is used. The break at 0.342 V was traced in a scratch deck that saved the high comparator's nodes: in the gap after the rising edge at 9.5 us both comparators decided correctly (vout 255 mV below th_hi), and 19.4 ns into the strobe, as the next phase's switches closed, the fully regenerated StrongARM latch went from oa 1.80 V, ob 0 V to oa 0.6 V, ob 1.5 V in a single step of 0.55 ns and stayed there. A latched StrongARM holds no current and cannot be turned over by a few millivolts at its inputs, so this is the integration step jumping between the latch's two solutions, as the trapezoidal rule did in item 2, not a weakness of the comparator. With the default tolerance the steps at that instant stay small enough. A log of every attempted time point showed how it happens: a step of 2.4 ns that crossed the strobe's fall was rejected, and the retry of 0.55 ns, about ten times the latch's regeneration time, started Newton from the rejected attempt's node voltages, in which the comparators were in reset, and converged on the other state. 5e-14 C still gave code 154 for 153 at 0.9 V. A scratch testbench with a breakpoint source 0.8 ns before each strobe fall kept every code at 0.342, 0.9 and 1.26 V with chgtol 1e-13 and cost 20 to 21 s a conversion, with last residues within 2 to 3.3 mV of the default. The breakpoint time is fixed to the tt strobe, which moves with the gap delay at other corners, and the cost is still above the 15 s budget, so it is not in the benches.
 6. **Settle bench cost.** The settle bench must hold a rising and a falling 0.5 V step and the kick of a sampling capacitor at three trim codes within 90 s of CPU. Six frames of S F A B at 1 us a phase (24.5 us) cost 125 s at tt with reltol 1e-4, and 88 s at reltol 3e-4, where the settling time at code +15 moved from 432 to 500 ns, so that tolerance is too loose for a 0.1 mV window. The bench now runs S and F at 0.5 us, leaves B out of the falling-step frames (15.5 us in all), uses KLU and a largest step of 20 ns: 90 s at tt, with every figure within 5 ns of the same deck at a 10 ns step (103 s) and a 5 ns step (99 s).
 7. **Conversion cost after the repairs.** The clock generator's RC delays switched on both clock edges and cost about 45% of a conversion. With the sequencer model's delay at 0.5 ns the old generator cost 82.0 s a conversion at tt (scratch copy, loaded machine), against 38.2 s with 5 ns. The retimed generator, whose delays start on the rising edge alone, was tried in three forms with `make` at tt, each giving code 153 for 0.9 V: selects changing at the strobe's start (48.6 s), the same with a 5 ns model delay (40.5 s), and selects changing after the strobe (47.3 s), which is the committed one. With the repaired op-amp, the split trim tree and the comparators' idle clear added, the second conversion of `make` costs 58.9 s on an idle machine, and 46.9 s in a scratch copy whose sequencer model has 5 ns of delay. The 0.5 ns model delay thus costs about 12 s a conversion, and the new clock generator, op-amp, ladder and idle clear together about 9 s against the first converter at 5 ns (38.2 s). The budget of 20 s is not met and stands in signoff/pending; the sign-off run still fits its time (README, section 6).
-
+8. **mdac bench cost.** The bench needs two points of one kind of transfer in each sub-DAC region of each capacitor at three trim codes, because only a frame's first A transfer is free of the op-amp offset: twelve frames and 61 phases, 48.55 us. Its cost follows the phases, about 400 time points each, most within 50 ns after each clock edge. At reltol 2e-4 it costs 206 to 271 s a run under load (179 s at tt with two runs at a time), within 0.0024% of a run at reltol 1e-5 with a 5 ns step (491 s). reltol 1e-4 cost 199 s, 3e-4 cost 159 s at the bound of 0.003%, 1e-4 with trtol 25 cost 132 s with figures 0.0042% off, and Gear cost 283 s. The 32 runs would take about 2 CPU-hours, so the bench runs from `make mdac` outside the sign-off run.
+9. **Truncation tolerance with XSPICE devices.** ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, so the d_cosim sequencer held every step of the converter to a seventh of the usual truncation error; `.options trtol` does not change it, the control variable xtrtol does. xtrtol 3 and a largest step of 20 ns (without one, ngspice limits the step to tstep, 10 ns) cut a conversion at tt from 27,382 to 21,038 Newton iterations, with every code and digit of 0.342, 0.9, 1.26, 0.614063 and 0.749609 V unchanged at tt, ss_cold and ff_hot and the last residues within 1.3 mV. xtrtol 5 and 7 changed a late digit at 1.26 V, whose D6 is decided 8 mV from the threshold, and a largest step of 40 ns moved a residue by 7.9 mV. Without the comparator change of section 1 item 24, xtrtol 7 gave codes 151, 64 and 160 for 153, 10 and 153. A clock cycle now takes about 350 accepted time points against 555 before, about 240 of them within 30 ns after the rising edge.
