@@ -159,6 +159,10 @@ foreach old fbk
   end
 end
 
+* C1's summing-node switch stays open through the A to B gap, while
+* phase_a falls and phase_b rises
+meas tran c1x_gap max on_c1x from=3.103u to=3.13u
+
 * top plate before bottom plate, az before smp, as S ends
 meas tran az_open   when v(az)=$&vh  fall=1 td=1.09u
 meas tran smp_open  when v(smp)=$&vh fall=1 td=1.09u
@@ -199,6 +203,7 @@ let bbm_min_ns        = 1e9 * bbm_min
 let edge_max_ns       = 1e9 * edge_max
 let supply_ua         = -1e6 * supply_avg
 let retime_error_v    = retime_error
+let c1x_gap_v         = c1x_gap
 
 echo "gap_ns = $&gap_ns"
 echo "strobe_start_ns = $&strobe_start_ns"
@@ -212,5 +217,6 @@ echo "bbm_min_ns = $&bbm_min_ns"
 echo "edge_max_ns = $&edge_max_ns"
 echo "supply_ua = $&supply_ua"
 echo "retime_error_v = $&retime_error_v"
+echo "c1x_gap_v = $&c1x_gap_v"
 .endc
 .end

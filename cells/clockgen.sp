@@ -151,16 +151,20 @@ XMc1vnb    mc1v_s      en_e        vss         vss  sky130_fd_pr__nfet_01v8 w=2 
 XMc1vip    c1v         c1v_b       vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 XMc1vin    c1v         c1v_b       vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* c1x = !b & !c1v & !(a & !en_e)
+* c1x = !b & !c1v & !((a | sel_b) & !en_e)
 * C1's top leaves X with en_e as A ends, before pa lets go of its bottom
-* plate, so the sub-DAC switch's charge stays off the summing node.
+* plate, so the sub-DAC switch's charge stays off the summing node. The raw
+* sel_b holds it open while phase_a falls before phase_b rises in the gap;
+* it can only open the switch earlier, never close it.
 XMc1xpa    mc1x_s      phase_b     vdd         vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMc1xpb    mc1x_t      c1v         mc1x_s      vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
-XMc1xpc    c1x         phase_a     mc1x_t      vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMc1xpc    c1x         phase_a     mc1x_u      vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
+XMc1xpe    mc1x_u      sel_b       mc1x_t      vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMc1xpd    c1x         en_e_n      mc1x_t      vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.15 ad=1.16   as=1.16   pd=8.58  ps=8.58
 XMc1xna    c1x         phase_b     vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 XMc1xnb    c1x         c1v         vss         vss  sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145  as=0.145  pd=1.58  ps=1.58
 XMc1xnc    c1x         phase_a     mc1x_n      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+XMc1xne    c1x         sel_b       mc1x_n      vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMc1xnd    mc1x_n      en_e_n      vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
 XMc1xip    c1x_b       c1x         vdd         vdd  sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
 XMc1xin    c1x_b       c1x         vss         vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58

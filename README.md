@@ -86,7 +86,14 @@ Two commands cover normal use.
 | `make` | converts one DC input (VIN, default 0.9 V) twice, back to back, on transistors at tt and prints each code next to the ideal one with its CPU time |
 | `make test` | what CI runs: builds the sequencer for d_cosim, runs the logic testbenches and the unit tests, then `signoff run signoff/alfric.toml`, and prints signoff/pending |
 
-Longer runs are make targets whose results are recorded: `make reset-check` (reset and over-range on transistors at tt), whose result is in section 4.
+Longer runs are make targets whose results are recorded in section 4, and CI runs none of them. The following table lists them.
+
+| Command | Run | CPU |
+|---|---|---|
+| `make reset-check` | reset and over-range on transistors at tt | about 6 min |
+| `make far-trim` | the tester search at tt for die offsets of +11 and -11 LSB, two sessions side by side | about 10 min |
+| `make mdac` | the mdac bench at the four corners with eight mismatch samples, through sweeps/mdac.toml | about 2 h |
+| `make crossings` | each block's shortest bench at the crossings that the locked corners miss, through crossings/crossings.toml (doc/crossings.md) | about 30 min |
 
 ## 6 Tools
 

@@ -33,7 +33,7 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 23. **Trim factor above 63/128.** The trim bench reads the op-amp's auto-zero level at the end of the sampling cycle next to each conversion's offset, and their ratio between trim codes 0 and 8 codes away is 0.4974 to 0.4984 at tt and ss_cold, not 63/128 = 0.4922 (trim bench runs, schematic). With every digit equal the ratio is 0.4974 from codes -16 to +15 (scratch run at tt). Each sampling capacitor's top plate carries about 1% of its capacitance in switch junctions and wiring, which charges from vcm to the summing node's level in every transfer and adds that charge to the offset's. The trimdac bench scales its sweep by 63/128, so its trim_step and trim_range read about 1.05% low on the schematic; its largest step of 0.795 LSB is about 0.803 LSB at the input. The factor will move again with the drawn core's parasitics, so the trimdac bench is not rescaled by a figure from another run; the item stands in signoff/pending.
 24. **Comparator latch settled in its other state by a long step.** With looser truncation tolerances the lower comparator's settled StrongARM latch went from oa 1.80 V, ob 0.03 V to 0.28 V, 1.70 V in one 0.90 ns step about 16 ns into the strobe, with vout 254 mV from the threshold. A retry after a rejected step restarts Newton from a point where the latch is in reset, and with its tail conducting the latch has two solutions there. A NOR of sa and sb now opens a series switch under the tail once a side has decided, so the settled latch only holds charge until the reset. It costs 2% more Newton iterations at the default settings, the decision at 1 mV takes 2.48 ns for 2.35 ns at tt and 4.21 ns for 4.00 ns at ss_cold, and the kickback on 20 kOhm fell from 490 to 403 mV at tt (comparator bench). At reltol 2e-3 the upper comparator still flipped this way, because the NOR reopened the tail, so that setting stays out.
 25. **Doubling error through C1 above the limit.** The mdac bench gives 0.046 to 0.097% through C1 at ff_hot over its eight mismatch samples, against 0.07%, and 0.069% there without mismatch, while C2 stays below 0.023%. The worst figure comes every time from the region of C1's second A transfers. Their two points carry offsets about 0.1 mV apart, which over the 0.1 V between the points reads as a slope error, so the offset of a transfer seems to depend on the phases before it. The cause is not found (make mdac runs on the clock generator before the change of item 22).
-26. **C2 transfers carry more offset than C1 transfers.** After the change of item 22 each B transfer at tt adds about 8.2 mV to the residue against 3.6 mV for an A transfer and 3.06 mV of auto-zero level, where before both added about 3.5 mV (scratch runs of two conversions on the tree before and after the change). C1 joins the summing node when phase_b falls in the gap, and C2 only when en_e rises at the gap's end, one RC lead before its sub-DAC switch closes, so the two capacitors see different switching orders. The extra offset is constant over the residue in the runs made, so the trim removes it, but the mid-scale offset at tt rose from +0.47 to +0.87 LSB with the trim at code 0.
+26. **C1 rejoining the summing node in the A to B gap.** After the change of item 22 each B transfer at tt added 0.6 to 9.0 mV to the residue, depending on the residue, against about 3.6 mV for an A transfer, and the mdac bench read 0.7 to 3.3% through C2 at tt and up to 3.4% at ff_hot (`make mdac` at tt and ff_hot with eight samples), where it had read under 0.023% before. The retimed phase_a now falls in the gap 0.5 ns before phase_b rises, and c1x = !b & !c1v & !(a & !en_e) closed for those 0.5 ns, so C1's switch put its channel charge on the summing node just before the B transfer. Before the change phase_a fell 4 ns after phase_b rose, by the slowness of item 22. c1x now also stays open while the raw sel_b is high in the gap, which can only open it earlier.
 
 ## 2 Logic and simulation
 
