@@ -117,7 +117,7 @@ After that run the retiming latches of the clock generator were changed, so that
 | sf | 3.31 ns | 0.215 V |
 | fs | 4.75 ns | 0.221 V |
 
-The settle bench, whose testbench also holds the clock generator, and the other benches were not run again on the changed circuit.
+The settle bench, whose testbench also holds the clock generator, and the other benches were not run again on the changed circuit. The decode of C1's summing-node switch changed after this rerun (design notes, section 1 item 26), and the crossings were not run again after that change.
 
 ## 4 Run
 
