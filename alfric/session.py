@@ -25,18 +25,14 @@ CONVERSION_TIME = 10 * CLOCK_PERIOD
 FIRST_VALID = 12e-6
 READ_DELAY = 0.25 * CLOCK_PERIOD
 RUN_CONVERSIONS = 16
-# Without a largest step ngspice limits the step to tstep (10 ns), which sets
-# most points between the clock edges. 20 ns keeps the last residue within
-# 1.3 mV; 40 ns moved it by 8 mV and changed a late digit.
-# KLU is the faster solver here; Gear integration, because the trapezoidal
-# rule flipped a settled comparator latch in one step (design notes, 3).
-# They are fixed here, so no setting of the environment changes a sign-off run.
-MAX_STEP = 20e-9
+# No step limit beyond tstep. KLU is the faster solver here; Gear integration,
+# because the trapezoidal rule flipped a settled comparator latch in one step.
+# ngspice holds circuits with XSPICE devices to trtol 1; xtrtol 3 with a 20 ns
+# step limit saved a fifth of the time but broke one conversion of a trim
+# search (design notes, section 3). All are fixed here, so no setting of the
+# environment changes a sign-off run.
+MAX_STEP = 0.0
 OPTIONS = "klu method=gear"
-# ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, so the
-# sequencer's d_cosim held every step to a seventh of the usual truncation
-# error. xtrtol raises it to 3 again; at 7 late digits and residues moved.
-TRUNCATION_TOLERANCE = 3
 
 
 class SpiceError(RuntimeError):
@@ -97,7 +93,6 @@ class Session:
         self._callbacks = (_SEND_CHAR(self._on_char), _SEND_STAT(self._on_stat), _EXIT(self._on_exit))
         self._lib.ngSpice_Init(*self._callbacks, None, None, None, None)
         self.command("set num_threads=1")
-        self.command(f"set xtrtol={TRUNCATION_TOLERANCE}")
         array = (ctypes.c_char_p * (len(lines) + 1))(*[line.encode() for line in lines], None)
         if self._lib.ngSpice_Circ(array) != 0 or self._exited:
             raise SpiceError("ngspice could not load the circuit:\n" + self.errors())

@@ -67,4 +67,4 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 6. **Settle bench cost.** The settle bench must hold a rising and a falling 0.5 V step and the kick of a sampling capacitor at three trim codes within 90 s of CPU. Six frames of S F A B at 1 us a phase (24.5 us) cost 125 s at tt with reltol 1e-4, and 88 s at reltol 3e-4, where the settling time at code +15 moved from 432 to 500 ns, so that tolerance is too loose for a 0.1 mV window. The bench now runs S and F at 0.5 us, leaves B out of the falling-step frames (15.5 us in all), uses KLU and a largest step of 20 ns: 90 s at tt, with every figure within 5 ns of the same deck at a 10 ns step (103 s) and a 5 ns step (99 s).
 7. **Conversion cost after the repairs.** The clock generator's RC delays switched on both clock edges and cost about 45% of a conversion. With the sequencer model's delay at 0.5 ns the old generator cost 82.0 s a conversion at tt (scratch copy, loaded machine), against 38.2 s with 5 ns. The retimed generator, whose delays start on the rising edge alone, was tried in three forms with `make` at tt, each giving code 153 for 0.9 V: selects changing at the strobe's start (48.6 s), the same with a 5 ns model delay (40.5 s), and selects changing after the strobe (47.3 s), which is the committed one. With the repaired op-amp, the split trim tree and the comparators' idle clear added, the second conversion of `make` costs 58.9 s on an idle machine, and 46.9 s in a scratch copy whose sequencer model has 5 ns of delay. The 0.5 ns model delay thus costs about 12 s a conversion, and the new clock generator, op-amp, ladder and idle clear together about 9 s against the first converter at 5 ns (38.2 s). The budget of 20 s is not met and stands in signoff/pending; the sign-off run still fits its time (README, section 6).
 8. **mdac bench cost.** The bench needs two points of one kind of transfer in each sub-DAC region of each capacitor at three trim codes, because only a frame's first A transfer is free of the op-amp offset: twelve frames and 61 phases, 48.55 us. Its cost follows the phases, about 400 time points each, most within 50 ns after each clock edge. At reltol 2e-4 it costs 206 to 271 s a run under load (179 s at tt with two runs at a time), within 0.0024% of a run at reltol 1e-5 with a 5 ns step (491 s). reltol 1e-4 cost 199 s, 3e-4 cost 159 s at the bound of 0.003%, 1e-4 with trtol 25 cost 132 s with figures 0.0042% off, and Gear cost 283 s. The 32 runs would take about 2 CPU-hours, so the bench runs from `make mdac` outside the sign-off run.
-9. **Truncation tolerance with XSPICE devices.** ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, so the d_cosim sequencer held every step of the converter to a seventh of the usual truncation error; `.options trtol` does not change it, the control variable xtrtol does. xtrtol 3 and a largest step of 20 ns (without one, ngspice limits the step to tstep, 10 ns) cut a conversion at tt from 27,382 to 21,038 Newton iterations, with every code and digit of 0.342, 0.9, 1.26, 0.614063 and 0.749609 V unchanged at tt, ss_cold and ff_hot and the last residues within 1.3 mV. xtrtol 5 and 7 changed a late digit at 1.26 V, whose D6 is decided 8 mV from the threshold, and a largest step of 40 ns moved a residue by 7.9 mV. Without the comparator change of section 1 item 24, xtrtol 7 gave codes 151, 64 and 160 for 153, 10 and 153. A clock cycle now takes about 350 accepted time points against 555 before, about 240 of them within 30 ns after the rising edge.
+9. **Truncation tolerance with XSPICE devices.** ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, so the d_cosim sequencer holds every step of the converter to a seventh of the usual truncation error; `.options trtol` does not change it, the control variable xtrtol does. xtrtol 3 with a largest step of 20 ns (without one, ngspice limits the step to tstep, 10 ns) cut a conversion at tt from 27,382 to 21,038 Newton iterations, with every code and digit of 0.342, 0.9, 1.26, 0.614063 and 0.749609 V unchanged at tt, ss_cold and ff_hot and the last residues within 1.3 mV, and a clock cycle took about 350 accepted time points against 555. In the sign-off run of a fresh clone with these settings, the trim search of ff_hot sample 3 converted at trim code -4 to a last residue of -795 mV and code 128 instead of 125, stopped on code -4 and left the trimmed offset at -3.30 LSB. The same session with trtol 1 and no step limit gives 125 there, so both settings are withdrawn and the conversion keeps its earlier cost. xtrtol 5 and 7 had already changed a late digit at 1.26 V, and without the comparator change of section 1 item 24 xtrtol 7 gave codes 151, 64 and 160 for 153, 10 and 153.
