@@ -96,7 +96,7 @@ that now covers each case, or the step that brings it.
      - A trim step is 6.25 mV at the op-amp input.
      - The trimdac bench, which scales its sweep by 63/128, at every corner.
        The trim bench prints the factor from its conversions at two codes
-       against their auto-zero levels: 0.497 to 0.500, about 1% above 63/128
+       against their auto-zero levels: 0.4977 to 0.4993 in the sign-off run, 1.1 to 1.4% above 63/128
        from the sampling capacitors' top-plate parasitics, so the trimdac
        figures read about 1% low. Open in signoff/pending (trim_factor).
    * - R6
@@ -151,7 +151,7 @@ that now covers each case, or the step that brings it.
        `make far-trim`, two transistor searches at tt whose input stands for
        die offsets of +11 and -11 LSB. Both end inside the trim range (codes
        -14 and +13) with the trimmed transition +0.29 and -0.34 LSB from the
-       ideal (README, section 4).
+       ideal (README, section 4, run on the final tree).
    * - R12
      - The trim polarity and the side on which the search ends were not
        defined, which can add a whole step of error.

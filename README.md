@@ -43,24 +43,27 @@ The specification places the sub-ADC thresholds at Vcm ± 0.25 V. ALFRIC places 
 
 ## 4 Results
 
-The figures below come from the sign-off run of this tree, every block as its schematic, since no layout is drawn yet (the sign-off run inside `bash .ci/run` on a fresh clone with an empty HOME, exit 0, last line SIGNOFF OPEN). Worst is the worst value over the corners tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C) and, where a row has them, over its four mismatch samples. Margin is the distance from the worst value to the limit.
+The figures below come from the sign-off run of commit 0931259, every block as its schematic, since no layout is drawn yet (the sign-off run inside `bash .ci/run` on a fresh clone with an empty HOME, exit 0, last line SIGNOFF OPEN). Worst is the worst value over the corners tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C) and, where a row has them, over its mismatch samples. Margin is the distance from the worst value to the limit.
 
 | Row | Limit | Worst (schematic) | Where | Margin | Status |
 |---|---|---|---|---|---|
 | settling | at most 600 ns | 534 ns | ss_hot, code +15 | 66 ns | met |
 | loop_stability | at least 60 deg | 65.7 deg | ss_cold, sampling loop, code 0 | 5.7 deg | met |
+| offset_trimmed | within +-1.5 LSB | +0.342 LSB | tt, sample 2 | 1.158 LSB | met |
+| offset_untrimmed | reported | -0.916 to +0.306 LSB | 16 runs | | reported |
 | trim_range | at least 12 LSB | 12.000 LSB | ss_cold, sample 3 | 0.0003 LSB | met |
-| trim_step | at most 0.8 LSB | 0.795 LSB | ss_cold, sample 1 | 0.005 LSB | met |
+| trim_step | at most 0.8 LSB | 0.795 LSB | ss_cold, sample 1 | 0.005 LSB | met, but see the trim factor below |
 | conversion_tt | at most 2 LSB | 1 LSB | tt | 1 LSB | met |
 | conversion | at most 2 LSB | 1 LSB | every corner | 1 LSB | met |
 | power | at most 1 mW | 0.744 mW | tt | 0.256 mW | met |
 | bias_startup | at most 10 us | 0 us | every corner | 10 us | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | digital | | met |
-| doubling_error_c1, doubling_error_c2, offset_trimmed, offset_untrimmed | see the specification | not measured | | | mdac and trim benches not in the sign-off run yet |
+| doubling_error_c1 | at most 0.07% | 0.097% | ff_hot, sample 1, earlier clock generator (`make mdac`) | -0.027% | missed, outside the sign-off run |
+| doubling_error_c2 | at most 0.07% | 0.023% | ff_hot, sample 7, earlier clock generator (`make mdac`) | 0.047% | outside the sign-off run |
 | dnl, missing_codes, sndr, model_agreement | see the specification | not measured | | | the model is not built |
 | logic_bench, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not measured | | | not built |
 
-The configuration adds rows of its own for the repairs of the design review (doc/design_review.rst, R18 to R24), which gate the sign-off run like the specification's rows. The following table gives them from the same run.
+The configuration adds rows of its own for the repairs of the design review (doc/design_review.rst, R18 to R24) and for the clock generator's retiming and the trim string, which gate the sign-off run like the specification's rows. The following table gives them from the same run.
 
 | Row | Figure | Limit | Worst (schematic) | Where |
 |---|---|---|---|---|
@@ -68,14 +71,27 @@ The configuration adds rows of its own for the repairs of the design review (doc
 | folding_headroom | loop.fold_ratio | at least 1.3 | 1.47 | ss_cold, code +15 |
 | vcm_filter | ladder.vcmf_tau_ns | at most 150 ns | 121 ns | ss_hot |
 | latch_state_q, latch_state_qb | comparator.q_op, qb_op | q within 0.1 V of ground, qb 1.5 V or more | q 0.2 mV, qb at vdd | every corner |
-| break_before_make | clockgen.bbm_min_ns | at least 1 ns | 4.15 ns | tt |
+| break_before_make | clockgen.bbm_min_ns | at least 1 ns | 4.0 ns | tt |
+| retime_level | clockgen.retime_error_v | at most 0.3 V | 0.223 V | tt |
+| c1x_gap | clockgen.c1x_gap_v | at most 0.3 V | 0.091 V | ff_hot |
 | gain_end_codes | opamp.gain_min_db | at least 86 dB at ss_hot | 90.0 dB | ss_hot, 0.3 to 1.3 V, codes 0, +15 and -16 |
+| trim_levels | ladder.step_max_mv | at most 6.35 mV | 6.245 mV | ss_hot |
 
-At ff_hot, outside that row, the same bench gives 86.0 dB. The settle bench holds a rising and a falling 0.5 V step and the kick of C1 joining vout from VRL at trim codes 0, +15 and -16. Several of its figures read 500 to 501 ns because the clock's falling edge in mid-phase couples a glitch of about 0.15 mV for 0.2 ns into vout, which the 0.1 mV window counts. The trimdac bench's range has almost no margin at ss_cold sample 3 (12.0003 LSB).
+At ff_hot, outside its row, the opamp bench gives 86.0 dB (85.998 dB). The settle bench holds a rising and a falling 0.5 V step and the kick of C1 joining vout from VRL at trim codes 0, +15 and -16. Several of its figures read 500 to 501 ns because the clock's falling edge in mid-phase couples a glitch of about 0.15 mV for 0.2 ns into vout, which the 0.1 mV window counts.
 
-The eight inputs of the dc bench are four code centres and four points 0.15 LSB from a transition, two on each side. In each dc run the tester search set trim code -1 in five conversions, and the eight inputs then converted within 1 LSB of the ideal algorithm at every corner. The codes that differ all read one low: the two lowest code centres and the two inputs 0.15 LSB above a transition (9, 44, 79 and 174 for 10, 45, 80 and 175). Every open row stands in signoff/pending with its reason.
+The trim bench runs the tester search at 1.8 V and 27 C on each corner's process with four mismatch samples, then converts once at the centre code at the corner's supply and temperature and brackets the trimmed mid-scale transition with three more conversions, 8 conversions at tt and 9 elsewhere. The search set code -1 or 0 in every run, and every trimmed transition lies within -0.201 to +0.342 LSB of the ideal. The bench also divides the shift of the input-referred offset between trim code 0 and code +8 or -8 by the shift of the op-amp's auto-zero level: 0.4977 to 0.4993 over the 16 runs, 1.1 to 1.4% above the 63/128 by which the trimdac bench scales its sweep (design notes, section 1 item 23). The trimdac figures therefore read about 1% low, and the mean step over eight codes from the conversions reaches 0.8027 LSB in sample 1 at ff_hot's process; this stands in signoff/pending as trim_factor.
 
-`make reset-check` (reset and over-range on transistors at tt, every block as its schematic, one transient of 93.4 us, 463 s of CPU, run on this tree) passes all 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversions after the inputs above VRH and below VRL. The conversion after the input below VRL now reads the clean code with the same offset from its digits and last residue (+0.646 LSB), where the earlier 1.5 us vcm filter moved it by 0.085 LSB.
+The eight inputs of the dc bench are four code centres and four points 0.15 LSB from a transition, two on each side. In each dc run the tester search set trim code -1 in five conversions, and the eight inputs then converted within 1 LSB of the ideal algorithm at every corner. Every open row stands in signoff/pending with its reason.
+
+One planted circuit fault runs in the sign-off run: tests/faults/ladder_unit_node.patch joins one resistor of a fine ladder unit to the wrong pair of nodes, and the row trim_levels fails under it (7.26 mV at tt in a run made by hand) and passes without it (faults check passed).
+
+`make mdac` runs the mdac bench outside the sign-off run (32 runs, section 6). On the clock generator before the retiming changes of the design notes (section 1, items 22 and 26) it gave, without mismatch, 0.012 to 0.069% through C1 and 0.002 to 0.012% through C2 over the four corners, and over eight samples at ff_hot 0.061 to 0.097% through C1 (four samples above 0.07%) and 0.009 to 0.023% through C2. On the final clock generator it was run at tt without mismatch only: 0.056% through C1 and 0.0098% through C2. An intermediate clock generator, whose C1 switch rejoined the summing node in the A to B gap, read 0.7 to 3.4% through C2 at tt and ff_hot; that run found the fault of item 26.
+
+`make far-trim` runs the tester search at tt with every conversion's input moved by 11 LSB either way, so that the converter stands for a die that reads 11 LSB high or low, and then brackets the trimmed transition with three more conversions (run on this tree). For +11 LSB the search set code -14 in five conversions and the transition lies +0.290 LSB (+-0.062) from the ideal; for -11 LSB it set code +13 and the transition lies -0.340 LSB (+-0.113) from it. Both end inside the trim range within half a step.
+
+`make crossings` ran each block's shortest bench at six crossings outside the locked corners, and doc/crossings.md records the results. settling (988 ns) and gain_end_codes (84.9 dB) are missed at ff, 1.62 V, 125 C with low passives, and both stand in signoff/pending with their causes and attempts.
+
+`make reset-check` (reset and over-range on transistors at tt, every block as its schematic, one transient of 93.4 us) was last run on the clock generator before the retiming changes, where it passed all 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversions after the inputs above VRH and below VRL. It was not run on this tree.
 
 ## 5 Use
 
@@ -99,24 +115,25 @@ Longer runs are make targets whose results are recorded in section 4, and CI run
 
 The project needs ngspice 45 with libngspice and d_cosim, Verilator, Icarus Verilog, Python 3 with pytest and numpy, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
-The cost of one conversion is measured with `make` (tools/convert.py, VIN 0.9 V), which converts twice in one transient at tt and prints the CPU time of each. The second conversion, 10 us back to back with the first, took 58.9 s on an idle machine (Gear integration, KLU, no step limit), against a budget of 20 s; the first, with the reset and the operating point, took 98.3 s. The budget is not met and stands in signoff/pending with the attempts made (design notes, section 3). A dc run makes 13 conversions, five for the trim search and eight inputs, in two transients.
+The cost of one conversion is measured with `make` (tools/convert.py, VIN 0.9 V), which converts twice in one transient at tt and prints the CPU time of each. The second conversion, 10 us back to back with the first, took 37.1 s with three other runs on the 8 cores (Gear integration, KLU, no step limit), against a budget of 20 s, which stands in signoff/pending with the attempts made (design notes, section 3). A dc run makes 13 conversions, five for the trim search and eight inputs, and a trim run 8 or 9.
 
-The following table gives the cost of each bench in the sign-off run. The CPU of a run was measured with `signoff sim` at each corner, six runs at a time on the 8 cores, and the slowest corner is given; a dc run is counted from the cost of a conversion. Runs on a loaded machine cost up to about 40% more than on an idle one.
+The following table gives the cost of each bench in the sign-off run. The trim and dc runs were timed from their files in the sign-off run of commit 0931259 below; the other benches were measured with `signoff sim` at each corner, six runs at a time on the 8 cores, and the slowest corner is given. Runs on a loaded machine cost up to about 40% more than on an idle one.
 
 | Bench | Runs | CPU a run, slowest corner | Total CPU |
 |---|---|---|---|
-| dc | 4 | about 850 s (13 conversions) | about 57 min |
+| trim | 16 (4 samples) | 326 to 438 s (8 or 9 conversions) | about 100 min |
+| dc | 4 | 616 to 635 s (13 conversions) | about 42 min |
 | trimdac | 16 (4 samples) | 33 s (ss_cold) | 5.5 min |
 | settle | 4 | 140 s (ss_cold) | 7.5 min |
 | comparator | 4 | 114 s (tt) | 7.2 min |
 | clockgen | 4 | 97 s (ss_cold) | 6.3 min |
 | loop | 4 | 27 s (ss_cold) | 1.4 min |
 | opamp | 1 (ss_hot) | 17 s | 0.3 min |
-| ladder | 4 | 4 s (ss_cold) | 0.2 min |
+| ladder | 4, and 4 under the planted fault | 4 s (ss_cold) | 0.5 min |
 | startup | 4 | 3 s (ss_cold) | 0.2 min |
 | power | 1 (tt) | about 190 s | 3.2 min |
 | logic (Icarus) | 1 | under 5 s | 0.1 min |
 
-The settle bench misses its budget of 90 s a run at ss_cold (140 s) and tt (128 s) in that measurement, and stands in signoff/pending.
+The mdac bench costs 206 to 271 s a run under load against its budget of 120 s, so its 32 runs (about 2 CPU-hours) run from `make mdac` and not in CI; that cost and the settle bench's 140 s against 90 s stand in signoff/pending.
 
-The whole `bash .ci/run` on a fresh clone of commit 2ff1c31 with an empty HOME, with a copy of the shared folder beside it as in CI, took 881 s of wall time and 79.9 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores, exit 0, SIGNOFF OPEN. Most of the wall time is the four dc runs side by side, at about 14 minutes each. The README and the design notes, which changed after that run, are the only differences from the tree that was timed. On 2 cores the run should take about 40 to 45 minutes, counted from the CPU time; a 2-core run was not made.
+The whole `bash .ci/run` on a fresh clone of commit 0931259 with an empty HOME, with a copy of the shared folder beside it as in CI, took 1518 s of wall time (25.3 minutes) and 176.2 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores, exit 0, SIGNOFF OPEN. The README, the design notes, the design review and doc/crossings.md, which changed after that run, are the only differences from the tree that was timed. On 2 cores the run should take about 90 minutes, counted from the CPU time; a 2-core run was not made.

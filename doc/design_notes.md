@@ -30,7 +30,7 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 20. **Strobe outlasting the gap.** In the first retimed clock generator the strobe end and the gap end were two inverter thresholds on one RC ramp, and the thresholds moved apart over the corners: the strobe ended 1.04 ns after the gap at ss_cold. The gap now ends a second short RC ramp after the strobe-end crossing, so the strobe always ends first.
 21. **Break-before-make resting on the logic's delay.** The clock generator gated the selects with its enables, which is safe only when a select changes after the enable has fallen. With the sequencer model's delay at a flip-flop's 0.5 ns, pa and pb pulsed to the rail for 2.4 ns at every phase change, c1o and c2o stayed closed 0.5 ns into the next phase and az led smp by 0.3 ns (clockgen bench, bbm_min -0.40 ns at tt). Each select now passes a clocked inverter that is transparent only while the clock is low and after the strobe has ended, so a new select reaches the decode after every enable has fallen and the comparators have decided. With the latch opening at the strobe's start instead, fbk and c1x closed while the comparators regenerated, and the residue held in each B phase read 56 to 63 mV low at ss_cold and ss_hot (settle bench). bbm_min is now 4.15 ns at tt and 4.15 to 6.51 ns over the corners, with selects 0 to 1 ns after the edge.
 22. **Retimed phase left between the rails.** In the first trim bench with mismatch samples, sample 2 at ss_cold read the op-amp offset as +0.27, +0.12 and -0.03 LSB in three conversions at one trim code, and no bisection found the transition. Its residues doubled in every A phase but not in B phases: phase_a stayed at 0.75 V for the first half of each B phase and only fell when the clock went low, so C2 kept sampling instead of transferring. The pull-down of each retiming latch was gated by the gap's RC ramp itself, which ends the gap when it reaches mid-supply, so at ss_cold its n device barely conducted inside the gap. Without mismatch the same node stopped at 0.43 V (clockgen bench, retime_error_v 0.66 V at ss_cold). The pull-down now takes tail_top, the full-swing end of the strobe before the RC, and the phases reach their rails within the gap (retime_error_v 0.145 V at ss_cold, C2 transfers double again in that sample). The clockgen bench prints the largest distance of a retimed phase from its select 100 ns after each rising edge, and the project row retime_level holds it.
-23. **Trim factor above 63/128.** The trim bench reads the op-amp's auto-zero level at the end of the sampling cycle next to each conversion's offset, and their ratio between trim codes 0 and 8 codes away is 0.4974 to 0.4984 at tt and ss_cold, not 63/128 = 0.4922 (trim bench runs, schematic). With every digit equal the ratio is 0.4974 from codes -16 to +15 (scratch run at tt). Each sampling capacitor's top plate carries about 1% of its capacitance in switch junctions and wiring, which charges from vcm to the summing node's level in every transfer and adds that charge to the offset's. The trimdac bench scales its sweep by 63/128, so its trim_step and trim_range read about 1.05% low on the schematic; its largest step of 0.795 LSB is about 0.803 LSB at the input. The factor will move again with the drawn core's parasitics, so the trimdac bench is not rescaled by a figure from another run; the item stands in signoff/pending.
+23. **Trim factor above 63/128.** The trim bench reads the op-amp's auto-zero level at the end of the sampling cycle next to each conversion's offset, and their ratio between trim codes 0 and 8 codes away is 0.4977 to 0.4993 over the 16 runs of the sign-off run of commit 0931259, not 63/128 = 0.4922 (schematic). With every digit equal the ratio is 0.4974 from codes -16 to +15 (scratch run at tt). Each sampling capacitor's top plate carries about 1% of its capacitance in switch junctions and wiring, which charges from vcm to the summing node's level in every transfer and adds that charge to the offset's. The trimdac bench scales its sweep by 63/128, so its trim_step and trim_range read about 1.05% low on the schematic; its largest step of 0.795 LSB is about 0.805 LSB at the input, and the trim bench's mean step over eight codes reaches 0.8027 LSB in sample 1. The factor will move again with the drawn core's parasitics, so the trimdac bench is not rescaled by a figure from another run; the item stands in signoff/pending.
 24. **Comparator latch settled in its other state by a long step.** With looser truncation tolerances the lower comparator's settled StrongARM latch went from oa 1.80 V, ob 0.03 V to 0.28 V, 1.70 V in one 0.90 ns step about 16 ns into the strobe, with vout 254 mV from the threshold. A retry after a rejected step restarts Newton from a point where the latch is in reset, and with its tail conducting the latch has two solutions there. A NOR of sa and sb now opens a series switch under the tail once a side has decided, so the settled latch only holds charge until the reset. It costs 2% more Newton iterations at the default settings, the decision at 1 mV takes 2.48 ns for 2.35 ns at tt and 4.21 ns for 4.00 ns at ss_cold, and the kickback on 20 kOhm fell from 490 to 403 mV at tt (comparator bench). At reltol 2e-3 the upper comparator still flipped this way, because the NOR reopened the tail, so that setting stays out.
 25. **Doubling error through C1 above the limit.** The mdac bench gives 0.046 to 0.097% through C1 at ff_hot over its eight mismatch samples, against 0.07%, and 0.069% there without mismatch, while C2 stays below 0.023%. The worst figure comes every time from the region of C1's second A transfers. Their two points carry offsets about 0.1 mV apart, which over the 0.1 V between the points reads as a slope error, so the offset of a transfer seems to depend on the phases before it. The cause is not found (make mdac runs on the clock generator before the change of item 22).
 26. **C1 rejoining the summing node in the A to B gap.** After the change of item 22 each B transfer at tt added 0.6 to 9.0 mV to the residue, depending on the residue, against about 3.6 mV for an A transfer, and the mdac bench read 0.7 to 3.3% through C2 at tt and up to 3.4% at ff_hot (`make mdac` at tt and ff_hot with eight samples), where it had read under 0.023% before. The retimed phase_a now falls in the gap 0.5 ns before phase_b rises, and c1x = !b & !c1v & !(a & !en_e) closed for those 0.5 ns, so C1's switch put its channel charge on the summing node just before the B transfer. Before the change phase_a fell 4 ns after phase_b rose, by the slowness of item 22. c1x now also stays open while the raw sel_b is high in the gap, which can only open it earlier.
