@@ -91,7 +91,7 @@ One planted circuit fault runs in the sign-off run: tests/faults/ladder_unit_nod
 
 `make crossings` ran each block's shortest bench at six crossings outside the locked corners, and doc/crossings.md records the results. settling (988 ns) and gain_end_codes (84.9 dB) are missed at ff, 1.62 V, 125 C with low passives, and both stand in signoff/pending with their causes and attempts.
 
-`make reset-check` (reset and over-range on transistors at tt, every block as its schematic, one transient of 93.4 us) was last run on the clock generator before the retiming changes, where it passed all 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversions after the inputs above VRH and below VRL. It was not run on this tree.
+`make reset-check` (reset and over-range on transistors at tt, every block as its schematic, one transient of 93.4 us, 358 s of CPU, run on this tree) passes all 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversions after the inputs above VRH and below VRL.
 
 ## 5 Use
 
