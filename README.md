@@ -136,4 +136,4 @@ The following table gives the cost of each bench in the sign-off run. The trim a
 
 The mdac bench costs 206 to 271 s a run under load against its budget of 120 s, so its 32 runs (about 2 CPU-hours) run from `make mdac` and not in CI; that cost and the settle bench's 140 s against 90 s stand in signoff/pending.
 
-The whole `bash .ci/run` on a fresh clone of commit 0931259 with an empty HOME, with a copy of the shared folder beside it as in CI, took 1518 s of wall time (25.3 minutes) and 176.2 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores, exit 0, SIGNOFF OPEN. The README, the design notes, the design review and doc/crossings.md, which changed after that run, are the only differences from the tree that was timed. On 2 cores the run should take about 90 minutes, counted from the CPU time; a 2-core run was not made.
+The whole `bash .ci/run` on a fresh clone of commit 0931259 with an empty HOME, with a copy of the shared folder beside it as in CI, took 1518 s of wall time (25.3 minutes) and 176.2 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores, exit 0, SIGNOFF OPEN. The README, the design notes, the design review and the reasons of two of the project's own rows in signoff/pending, which changed after that run, are the only differences from the tree that was timed. On 2 cores the run should take about 90 minutes, counted from the CPU time; a 2-core run was not made.
