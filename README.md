@@ -133,6 +133,8 @@ The following table gives the cost of each bench in the sign-off run. The trim a
 | startup | 4 | 3 s (ss_cold) | 0.2 min |
 | power | 1 (tt) | about 190 s | 3.2 min |
 | logic (Icarus) | 1 | under 5 s | 0.1 min |
+| mdac | 32 (8 samples), not in the sign-off run | 206 to 271 s | about 2 h, from `make mdac` |
+| model, flow | 16 and 1 | not built | |
 
 The mdac bench costs 206 to 271 s a run under load against its budget of 120 s, so its 32 runs (about 2 CPU-hours) run from `make mdac` and not in CI; that cost and the settle bench's 140 s against 90 s stand in signoff/pending.
 

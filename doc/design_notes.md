@@ -34,6 +34,8 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 24. **Comparator latch settled in its other state by a long step.** With looser truncation tolerances the lower comparator's settled StrongARM latch went from oa 1.80 V, ob 0.03 V to 0.28 V, 1.70 V in one 0.90 ns step about 16 ns into the strobe, with vout 254 mV from the threshold. A retry after a rejected step restarts Newton from a point where the latch is in reset, and with its tail conducting the latch has two solutions there. A NOR of sa and sb now opens a series switch under the tail once a side has decided, so the settled latch only holds charge until the reset. It costs 2% more Newton iterations at the default settings, the decision at 1 mV takes 2.48 ns for 2.35 ns at tt and 4.21 ns for 4.00 ns at ss_cold, and the kickback on 20 kOhm fell from 490 to 403 mV at tt (comparator bench). At reltol 2e-3 the upper comparator still flipped this way, because the NOR reopened the tail, so that setting stays out.
 25. **Doubling error through C1 above the limit.** The mdac bench gives 0.046 to 0.097% through C1 at ff_hot over its eight mismatch samples, against 0.07%, and 0.069% there without mismatch, while C2 stays below 0.023%. The worst figure comes every time from the region of C1's second A transfers. Their two points carry offsets about 0.1 mV apart, which over the 0.1 V between the points reads as a slope error, so the offset of a transfer seems to depend on the phases before it. The cause is not found (make mdac runs on the clock generator before the change of item 22).
 26. **C1 rejoining the summing node in the A to B gap.** After the change of item 22 each B transfer at tt added 0.6 to 9.0 mV to the residue, depending on the residue, against about 3.6 mV for an A transfer, and the mdac bench read 0.7 to 3.3% through C2 at tt and up to 3.4% at ff_hot (`make mdac` at tt and ff_hot with eight samples), where it had read under 0.023% before. The retimed phase_a now falls in the gap 0.5 ns before phase_b rises, and c1x = !b & !c1v & !(a & !en_e) closed for those 0.5 ns, so C1's switch put its channel charge on the summing node just before the B transfer. Before the change phase_a fell 4 ns after phase_b rose, by the slowness of item 22. c1x now also stays open while the raw sel_b is high in the gap, which can only open it earlier.
+27. **Auto-zero switch leaking at ff and low supply.** At ff, 1.62 V and 125 C with low passives (make crossings) the settle bench gives 988 ns: the PMOS half of the auto-zero switch has its gate at vdd only 0.32 V above vout at 1.30 V and leaks 1.2 nA into the summing node, so the residue ramps at about 1.2 mV/us through the phase. A T-switch of 4/8 and 8/16 um pairs with its midpoint clamped to vcm removes the ramp and keeps 66.5 deg in the sampling loop, but moves the residue by -8 mV and is not in the circuit (doc/crossings.md, section 3.1; signoff/pending).
+28. **Output-stage load near saturation at ff and low supply.** At the same crossing the op-amp's gain falls to 84.9 dB at code -16 with the output at 1.30 V, because the output stage's PMOS load sits 92 mV above its saturation voltage. Not fixed (doc/crossings.md, section 3.2; signoff/pending).
 
 ## 2 Logic and simulation
 
@@ -56,6 +58,7 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 16. **Transient in the op-amp's gain bench.** A slewing and settling transient at the end codes stopped with 'timestep too small' and cost 167 s, so the opamp bench is DC only. Its servo that sets the output level has a gain of 1000, because a unity servo let the end codes' 97 mV input shift move the output levels by as much.
 17. **mdac bench points of two kinds.** The first phase plan of the mdac bench fitted offset-free and offset-carrying C1 transfers in one region and gave C1 slopes 0.7% to 63% off. Only the first A transfer after a flip is free of the op-amp offset, because C1 stays on the summing node from F into that A phase, while every later transfer starts from a capacitor that sampled with its top plate at vcm. Each region's pair of points is now one kind of transfer, and the post script stops with an error when a region mixes them.
 18. **Forced sub-DAC levels changed too early.** In the mdac bench the forced levels first changed 3 ns after the clock edge, as in the settle bench. At ss_hot the last phase's sub-DAC switch opens about 4.5 ns after the edge, so the change drove C1's bottom plate from VRL to VRH with its top plate floating, to 1.9 V at a 1.62 V supply, and charge leaked into the summing node: C2 read 5.66% at code +15 and the residue came out 14 mV low. The levels now change 10 ns after the edge, inside the strobe. The settle bench still changes them at 3 ns (signoff/pending).
+19. **Startup figure read as missing its prefix.** At ff, 1.98 V and -40 C the startup bench printed settle_us = 0.00043, which signoff took for a figure without its unit's prefix and left unjudged. The startup bench now lists settle_us as printed.
 
 ## 3 Simulation time and method
 
