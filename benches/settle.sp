@@ -87,13 +87,15 @@ Csela sel_a 0 5f
 Cselb sel_b 0 5f
 
 * ---------------------------------------------------------------- forced decisions
-* Each level changes 3 ns after the rising edge that starts its phase,
-* inside the gap and before the sub-DAC gates open.
-Vhi   hs  0 pwl(0 0 2.503u 0 2.504u {vdd} 3.503u {vdd} 3.504u 0 4.503u 0 4.504u {vdd} 5.503u {vdd} 5.504u 0
-+ 7.503u 0 7.504u {vdd} 8.503u {vdd} 8.504u 0 9.503u 0 9.504u {vdd} 10.503u {vdd} 10.504u 0
-+ 12.503u 0 12.504u {vdd} 13.503u {vdd} 13.504u 0 14.503u 0 14.504u {vdd})
-Vlo   ls  0 pwl(0 0 1.503u 0 1.504u {vdd} 2.503u {vdd} 2.504u 0 6.503u 0 6.504u {vdd} 7.503u {vdd} 7.504u 0
-+ 11.503u 0 11.504u {vdd} 12.503u {vdd} 12.504u 0)
+* Each level changes 10 ns after the rising edge that starts its phase, in
+* the strobe as a comparator's decision would. The ended phase's sub-DAC
+* switch opens up to 5 ns after the edge (ss_hot), and a level that changes
+* before then moves the bottom plate of the capacitor that samples next.
+Vhi   hs  0 pwl(0 0 2.510u 0 2.511u {vdd} 3.510u {vdd} 3.511u 0 4.510u 0 4.511u {vdd} 5.510u {vdd} 5.511u 0
++ 7.510u 0 7.511u {vdd} 8.510u {vdd} 8.511u 0 9.510u 0 9.511u {vdd} 10.510u {vdd} 10.511u 0
++ 12.510u 0 12.511u {vdd} 13.510u {vdd} 13.511u 0 14.510u 0 14.511u {vdd})
+Vlo   ls  0 pwl(0 0 1.510u 0 1.511u {vdd} 2.510u {vdd} 2.511u 0 6.510u 0 6.511u {vdd} 7.510u {vdd} 7.511u 0
++ 11.510u 0 11.511u {vdd} 12.510u {vdd} 12.511u 0)
 Ehib  hbs 0 vol='vdd - v(hs)'
 Elob  lbs 0 vol='vdd - v(ls)'
 Rhi   hs  hi  100
