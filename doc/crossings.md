@@ -104,20 +104,20 @@ At ff_cold_1v98 the startup bench prints settle_us = 0.00043, which signoff repo
 
 Two figures meet their rows with less margin than at the locked corners. The sampling loop's phase margin at ss_cold_low_rc is 61.06 deg at the centre code (65.7 deg at ss_cold). The low Miller capacitor and nulling resistor raise that loop's unity-gain frequency from 7.1 MHz at ss_cold to 11.1 MHz, nearer the higher poles. Break-before-make at ff_cold_1v98 is 2.90 ns, the least of every crossing and locked corner, with the shortest gap (14.5 ns), since the fast devices and low passives shorten the clock generator's RC delays.
 
-### 3.5 Clock generator after the retiming change
+### 3.5 Clock generator after the retiming and decode changes
 
-After that run the retiming latches of the clock generator were changed, so that each retimed phase reaches its rail within the gap (design notes, section 1 item 22), and the clockgen bench gained the figure retime_error_v with the project row retime_level (at most 0.3 V). The clockgen bench alone was run again at all six crossings on the changed circuit (`signoff sim crossings/crossings.toml clockgen`, schematic, no mismatch). Both rows are met, as the following table shows.
+After that run the retiming latches of the clock generator were changed, so that each retimed phase reaches its rail within the gap (design notes, section 1 item 22), and the clockgen bench gained the figure retime_error_v with the project row retime_level (at most 0.3 V). The decode of C1's summing-node switch then changed as well (item 26), with the row c1x_gap (at most 0.3 V). The clockgen bench alone was run again at all six crossings on commit bfcf90f, which holds both changes (`signoff sim crossings/crossings.toml clockgen`, schematic, no mismatch). The three rows are met, as the following table shows.
 
-| Crossing | break_before_make | retime_level |
-|---|---|---|
-| ff_hot_1v62 | 3.90 ns | 0.148 V |
-| ff_cold_1v98 | 2.75 ns | 0.190 V |
-| ss_cold_low_rc | 3.38 ns | 0.145 V |
-| ff_hot_high_rc | 7.74 ns | 0.195 V |
-| sf | 3.31 ns | 0.215 V |
-| fs | 4.75 ns | 0.221 V |
+| Crossing | break_before_make | retime_level | c1x_gap |
+|---|---|---|---|
+| ff_hot_1v62 | 3.89 ns | 0.149 V | 0.099 V |
+| ff_cold_1v98 | 2.77 ns | 0.236 V | 0.059 V |
+| ss_cold_low_rc | 3.36 ns | 0.144 V | 0.078 V |
+| ff_hot_high_rc | 7.75 ns | 0.184 V | 0.096 V |
+| sf | 3.32 ns | 0.216 V | 0.076 V |
+| fs | 4.77 ns | 0.214 V | 0.086 V |
 
-The settle bench, whose testbench also holds the clock generator, and the other benches were not run again on the changed circuit. The decode of C1's summing-node switch changed after this rerun (design notes, section 1 item 26), and the crossings were not run again after that change.
+The settle bench, whose testbench also holds the clock generator, and the other benches were not run again on the changed circuit.
 
 ## 4 Run
 
