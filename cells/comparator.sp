@@ -77,17 +77,35 @@ XMia_n  sa    oa    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.14
 XMib_p  sb    ob    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMib_n  sb    ob    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
+* ---------------------------------------------------------------- decision keep
+* The first side to decide discharges its keep node and holds the other one
+* high. Only the reset recharges them, so the SR latch takes one decision in
+* each strobe. A simulator step retried after a rejected one restarts Newton
+* from node voltages in reset, where the settled StrongARM can solve to its
+* other state. The keep nodes have one solution there, so q cannot follow.
+XMkpa   keep_a rg     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMkna1  keep_a sa     kas   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMkna2  kas    keep_b vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMkpb   keep_b rg     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMknb1  keep_b sb     kbs   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMknb2  kbs    keep_a vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+XMwia_p win_a  keep_a vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMwia_n win_a  keep_a vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMwib_p win_b  keep_b vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMwib_n win_b  keep_b vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+
 * ---------------------------------------------------------------- SR latch
-* sa rises when inp wins and sets q. Both are low during reset, so the latch holds.
+* win_a rises when inp wins and sets q. Both are low during reset, so the latch holds.
 * Series PMOS at twice the width of the single pull-down
-XMqp1   qps   sb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMqp1   qps   win_b vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMqp2   q     qb    qps   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMqn1   q     sb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMqn1   q     win_b vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XMqn2   q     qb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
-XMbp1   qbps  sa    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+XMbp1   qbps  win_a vdd   vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMbp2   qb    q     qbps  vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMbn1   qb    sa    vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+XMbn1   qb    win_a vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XMbn2   qb    q     vss   vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * ---------------------------------------------------------------- idle clear
