@@ -37,6 +37,10 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 27. **Auto-zero switch leaking at ff and low supply.** At ff, 1.62 V and 125 C with low passives (make crossings) the settle bench gives 988 ns: the PMOS half of the auto-zero switch has its gate at vdd only 0.32 V above vout at 1.30 V and leaks 1.2 nA into the summing node, so the residue ramps at about 1.2 mV/us through the phase. A T-switch of 4/8 and 8/16 um pairs with its midpoint clamped to vcm removes the ramp and keeps 66.5 deg in the sampling loop, but moves the residue by -8 mV and is not in the circuit (doc/crossings.md, section 3.1; signoff/pending).
 28. **Output-stage load near saturation at ff and low supply.** At the same crossing the op-amp's gain falls to 84.9 dB at code -16 with the output at 1.30 V, because the output stage's PMOS load sits 92 mV above its saturation voltage. Not fixed (doc/crossings.md, section 3.2; signoff/pending).
 
+29. **Comparator decision turned over after the tail cut-off.** With ngspice's truncation tolerance at 3 and a 20 ns step limit (section 3 item 9), the trim search of ff_hot sample 3 converted at trim code -4 to code 128 instead of 125. D2 was wrong: the upper comparator decided correctly 5.7 ns into the strobe with vout 140.6 mV below th_hi, its tail cut off, and its n side (da, db, tail, tsrc, ob) floating at 0.246 V. About 11 ns into the strobe one step of 0.57 ns came back with oa at 0.85 V and ob at 1.07 V, which reopened the tail through the NOR of item 24, and the latch settled in its other state while the strobe was still high. oa's charge can drain into the floating tail nodes, so the cut-off latch still had two solutions. The SR latch now follows two keep nodes, which the reset precharges and which sa or sb can discharge only while the other one is still high, so only the first decision of a strobe reaches q (10 MOS more in each comparator). With the same settings that search now converts at code -4 to 125 with the digits of trtol 1 and the last residue within 0.1 mV, and ends on trim code 0 as with trtol 1 (scratch session of ff process, low passives, 1.8 V, 27 C, mismatch sample 3). The comparator bench at tt, ss_cold and ff_hot keeps its offsets within 0.001 mV; the decision at 1 mV takes up to 0.07 ns longer, the supply rises from 1.92 to 2.19 uA at tt, and the kickback on 20 kOhm is 378 mV at tt (403 mV before).
+30. **Settle bench levels changed before the last switch opened.** The settle bench changed its forced sub-DAC levels 3 ns after the clock edge, before the ended phase's sub-DAC switch opens at ss_hot (about 4.5 ns), as the mdac bench once did (section 2 item 18). In the kick frame this moved C1's bottom plate off VRL before it started sampling, which made the kick smaller than the one the bench means to apply. With the levels changed 10 ns after the edge, the settling time at ss_hot is 548.7 ns (kick at code +15) for 534 ns before (step at code +15); ss_cold gives 501.1 ns, tt 381.4 ns and ff_hot 500.8 ns (signoff sim settle, schematic, commit b9745d3).
+31. **C1's carried offset follows the previous sub-DAC level.** The C1 miss of item 25 comes from the pair of carried transfers in region 0, whose two transfers follow a B phase at level -1 and a B phase at level +1. Their offsets differ by 0.10 to 0.25 mV over the eight ff_hot samples, and over the 0.1 to 0.18 V between the points that difference reads as a slope error of up to 0.1%. With both transfers of that pair after the same B level, samples 1 and 2 read 0.029 and 0.026% for 0.096 and 0.062%, and C1's offset-free regions stay at 0.0025 to 0.030% (scratch decks of the mdac bench at ff_hot, schematic). C2's carried offset follows the previous A level by 0.01 to 0.04 mV. At the converter's input the effect is a few hundredths of an LSB, because a residue error after the first transfer counts half at the input and later ones less.
+
 ## 2 Logic and simulation
 
 1. **Redirection inside .control.** In an ngspice `let` expression, `>` redirects the output to a file. Comparisons in control blocks use `gt` and `lt`.
@@ -57,7 +61,7 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 15. **Mismatch draws of scratch decks.** A deck copied out of a sign-off run folder and run by hand in ngspice drew other mismatch samples than the same deck under signoff, because the kit's Monte Carlo parameters depend on the compatibility mode. A scratch deck repeats the sign-off draw only with `set ngbehavior=hsa` in its .spiceinit.
 16. **Transient in the op-amp's gain bench.** A slewing and settling transient at the end codes stopped with 'timestep too small' and cost 167 s, so the opamp bench is DC only. Its servo that sets the output level has a gain of 1000, because a unity servo let the end codes' 97 mV input shift move the output levels by as much.
 17. **mdac bench points of two kinds.** The first phase plan of the mdac bench fitted offset-free and offset-carrying C1 transfers in one region and gave C1 slopes 0.7% to 63% off. Only the first A transfer after a flip is free of the op-amp offset, because C1 stays on the summing node from F into that A phase, while every later transfer starts from a capacitor that sampled with its top plate at vcm. Each region's pair of points is now one kind of transfer, and the post script stops with an error when a region mixes them.
-18. **Forced sub-DAC levels changed too early.** In the mdac bench the forced levels first changed 3 ns after the clock edge, as in the settle bench. At ss_hot the last phase's sub-DAC switch opens about 4.5 ns after the edge, so the change drove C1's bottom plate from VRL to VRH with its top plate floating, to 1.9 V at a 1.62 V supply, and charge leaked into the summing node: C2 read 5.66% at code +15 and the residue came out 14 mV low. The levels now change 10 ns after the edge, inside the strobe. The settle bench still changes them at 3 ns (signoff/pending).
+18. **Forced sub-DAC levels changed too early.** In the mdac bench the forced levels first changed 3 ns after the clock edge, as in the settle bench. At ss_hot the last phase's sub-DAC switch opens about 4.5 ns after the edge, so the change drove C1's bottom plate from VRL to VRH with its top plate floating, to 1.9 V at a 1.62 V supply, and charge leaked into the summing node: C2 read 5.66% at code +15 and the residue came out 14 mV low. The levels now change 10 ns after the edge, inside the strobe, in the settle bench too (section 1 item 30).
 19. **Startup figure read as missing its prefix.** At ff, 1.98 V and -40 C the startup bench printed settle_us = 0.00043, which signoff took for a figure without its unit's prefix and left unjudged. The startup bench now lists settle_us as printed.
 
 ## 3 Simulation time and method
@@ -70,4 +74,5 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 6. **Settle bench cost.** The settle bench must hold a rising and a falling 0.5 V step and the kick of a sampling capacitor at three trim codes within 90 s of CPU. Six frames of S F A B at 1 us a phase (24.5 us) cost 125 s at tt with reltol 1e-4, and 88 s at reltol 3e-4, where the settling time at code +15 moved from 432 to 500 ns, so that tolerance is too loose for a 0.1 mV window. The bench now runs S and F at 0.5 us, leaves B out of the falling-step frames (15.5 us in all), uses KLU and a largest step of 20 ns: 90 s at tt, with every figure within 5 ns of the same deck at a 10 ns step (103 s) and a 5 ns step (99 s).
 7. **Conversion cost after the repairs.** The clock generator's RC delays switched on both clock edges and cost about 45% of a conversion. With the sequencer model's delay at 0.5 ns the old generator cost 82.0 s a conversion at tt (scratch copy, loaded machine), against 38.2 s with 5 ns. The retimed generator, whose delays start on the rising edge alone, was tried in three forms with `make` at tt, each giving code 153 for 0.9 V: selects changing at the strobe's start (48.6 s), the same with a 5 ns model delay (40.5 s), and selects changing after the strobe (47.3 s), which is the committed one. With the repaired op-amp, the split trim tree and the comparators' idle clear added, the second conversion of `make` costs 58.9 s on an idle machine, and 46.9 s in a scratch copy whose sequencer model has 5 ns of delay. The 0.5 ns model delay thus costs about 12 s a conversion, and the new clock generator, op-amp, ladder and idle clear together about 9 s against the first converter at 5 ns (38.2 s). The budget of 20 s is not met and stands in signoff/pending; the sign-off run still fits its time (README, section 6).
 8. **mdac bench cost.** The bench needs two points of one kind of transfer in each sub-DAC region of each capacitor at three trim codes, because only a frame's first A transfer is free of the op-amp offset: twelve frames and 61 phases, 48.55 us. Its cost follows the phases, about 400 time points each, most within 50 ns after each clock edge. At reltol 2e-4 it costs 206 to 271 s a run under load (179 s at tt with two runs at a time), within 0.0024% of a run at reltol 1e-5 with a 5 ns step (491 s). reltol 1e-4 cost 199 s, 3e-4 cost 159 s at the bound of 0.003%, 1e-4 with trtol 25 cost 132 s with figures 0.0042% off, and Gear cost 283 s. The 32 runs would take about 2 CPU-hours, so the bench runs from `make mdac` outside the sign-off run.
-9. **Truncation tolerance with XSPICE devices.** ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, so the d_cosim sequencer holds every step of the converter to a seventh of the usual truncation error; `.options trtol` does not change it, the control variable xtrtol does. xtrtol 3 with a largest step of 20 ns (without one, ngspice limits the step to tstep, 10 ns) cut a conversion at tt from 27,382 to 21,038 Newton iterations, with every code and digit of 0.342, 0.9, 1.26, 0.614063 and 0.749609 V unchanged at tt, ss_cold and ff_hot and the last residues within 1.3 mV, and a clock cycle took about 350 accepted time points against 555. In the sign-off run of a fresh clone with these settings, the trim search of ff_hot sample 3 converted at trim code -4 to a last residue of -795 mV and code 128 instead of 125, stopped on code -4 and left the trimmed offset at -3.30 LSB. The same session with trtol 1 and no step limit gives 125 there, so both settings are withdrawn and the conversion keeps its earlier cost. xtrtol 5 and 7 had already changed a late digit at 1.26 V, and without the comparator change of section 1 item 24 xtrtol 7 gave codes 151, 64 and 160 for 153, 10 and 153.
+9. **Truncation tolerance with XSPICE devices.** ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, so the d_cosim sequencer holds every step of the converter to a seventh of the usual truncation error; `.options trtol` does not change it, the control variable xtrtol does. xtrtol 3 with a largest step of 20 ns (without one, ngspice limits the step to tstep, 10 ns) cut a conversion at tt from 27,382 to 21,038 Newton iterations, with every code and digit of 0.342, 0.9, 1.26, 0.614063 and 0.749609 V unchanged at tt, ss_cold and ff_hot and the last residues within 1.3 mV, and a clock cycle took about 350 accepted time points against 555. In the sign-off run of a fresh clone with these settings, the trim search of ff_hot sample 3 converted at trim code -4 to a last residue of -795 mV and code 128 instead of 125, stopped on code -4 and left the trimmed offset at -3.30 LSB. The same session with trtol 1 and no step limit gives 125 there, so both settings are withdrawn and the conversion keeps its earlier cost. xtrtol 5 and 7 had already changed a late digit at 1.26 V, and without the comparator change of section 1 item 24 xtrtol 7 gave codes 151, 64 and 160 for 153, 10 and 153. The cause was a comparator decision turned over after its tail cut-off (section 1 item 29). With the keep nodes of that item, xtrtol 3 and a 20 ns step limit are used again: the codes and digits of the five inputs are unchanged at tt, ss_cold and ff_hot with last residues within 0.92 mV, the ff_hot sample 3 search ends on trim code 0 as with trtol 1, `make reset-check` passes 11 of 11, and the second conversion of `make` took 35.3 s against 45.0 s for the earlier tree run beside it (22% less, two runs on a lightly loaded machine), about 29 s on the scale of the 37.1 s measured before. Looser settings were measured on the same five inputs with the new comparator against the earlier tree at its defaults. xtrtol 5 (31% fewer Newton iterations) and xtrtol 7 (41% fewer) keep every code but move the last residue by up to 2.06 mV at tt and 6.9 mV at ff_hot. xtrtol 3 with reltol 2e-3 moves it by 2.72 mV at tt. xtrtol 3 with chgtol 1e-13 (54% fewer) gives code 55 for 80 at 0.614063 V, because one 0.94 ns step across the strobe's fall, the tail's cut-off, the reset and the precharge of the keep nodes left both SR latches in their other state. None of these is used.
+10. **Step limit of the clock generator bench.** A largest step of 2 ns in the clockgen bench, whose `tran 0.2n` limits the step to 0.2 ns, cut its CPU at tt from 91.9 to 16.2 s, but the transitions that no source breakpoint marks were stepped over: the rise time of az read 1.68 ns for 0.39 ns, its fall time was not found, break-before-make read 3.77 ns for 4 ns and retime_level 0.575 V for 0.223 V. The bench keeps its 0.2 ns step, and so does the comparator bench.
