@@ -43,14 +43,14 @@ The specification places the sub-ADC thresholds at Vcm ± 0.25 V. ALFRIC places 
 
 ## 4 Results
 
-The figures below come from the sign-off run of commit 0931259, every block as its schematic, since no layout is drawn yet (the sign-off run inside `bash .ci/run` on a fresh clone with an empty HOME, exit 0, last line SIGNOFF OPEN). Worst is the worst value over the corners tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C) and, where a row has them, over its mismatch samples. Margin is the distance from the worst value to the limit.
+The figures below come from the sign-off run of commit 477656d, every block as its schematic, since no layout is drawn yet (the sign-off run inside `bash .ci/run` on a fresh clone with an empty HOME, exit 0, last line SIGNOFF OPEN). Worst is the worst value over the corners tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C) and, where a row has them, over its mismatch samples. Margin is the distance from the worst value to the limit.
 
 | Row | Limit | Worst (schematic) | Where | Margin | Status |
 |---|---|---|---|---|---|
-| settling | at most 600 ns | 534 ns | ss_hot, code +15 | 66 ns | met |
+| settling | at most 600 ns | 548.5 ns | ss_hot, kick at code +15 | 51.5 ns | met |
 | loop_stability | at least 60 deg | 65.7 deg | ss_cold, sampling loop, code 0 | 5.7 deg | met |
-| offset_trimmed | within +-1.5 LSB | +0.342 LSB | tt, sample 2 | 1.158 LSB | met |
-| offset_untrimmed | reported | -0.916 to +0.306 LSB | 16 runs | | reported |
+| offset_trimmed | within +-1.5 LSB | +0.339 LSB | tt, sample 2 | 1.161 LSB | met |
+| offset_untrimmed | reported | -0.919 to +0.305 LSB | 16 runs | | reported |
 | trim_range | at least 12 LSB | 12.000 LSB | ss_cold, sample 3 | 0.0003 LSB | met |
 | trim_step | at most 0.8 LSB | 0.795 LSB | ss_cold, sample 1 | 0.005 LSB | met, but see the trim factor below |
 | conversion_tt | at most 2 LSB | 1 LSB | tt | 1 LSB | met |
@@ -71,15 +71,15 @@ The configuration adds rows of its own for the repairs of the design review (doc
 | folding_headroom | loop.fold_ratio | at least 1.3 | 1.47 | ss_cold, code +15 |
 | vcm_filter | ladder.vcmf_tau_ns | at most 150 ns | 121 ns | ss_hot |
 | latch_state_q, latch_state_qb | comparator.q_op, qb_op | q within 0.1 V of ground, qb 1.5 V or more | q 0.2 mV, qb at vdd | every corner |
-| break_before_make | clockgen.bbm_min_ns | at least 1 ns | 4.0 ns | tt |
-| retime_level | clockgen.retime_error_v | at most 0.3 V | 0.223 V | tt |
-| c1x_gap | clockgen.c1x_gap_v | at most 0.3 V | 0.091 V | ff_hot |
+| break_before_make | clockgen.bbm_min_ns | at least 1 ns | 4.01 ns | tt |
+| retime_level | clockgen.retime_error_v | at most 0.3 V | 0.197 V | tt |
+| c1x_gap | clockgen.c1x_gap_v | at most 0.3 V | 0.100 V | ff_hot |
 | gain_end_codes | opamp.gain_min_db | at least 86 dB at ss_hot | 90.0 dB | ss_hot, 0.3 to 1.3 V, codes 0, +15 and -16 |
 | trim_levels | ladder.step_max_mv | at most 6.35 mV | 6.245 mV | ss_hot |
 
 At ff_hot, outside its row, the opamp bench gives 86.0 dB (85.998 dB). The settle bench holds a rising and a falling 0.5 V step and the kick of C1 joining vout from VRL at trim codes 0, +15 and -16. Several of its figures read 500 to 501 ns because the clock's falling edge in mid-phase couples a glitch of about 0.15 mV for 0.2 ns into vout, which the 0.1 mV window counts.
 
-The trim bench runs the tester search at 1.8 V and 27 C on each corner's process with four mismatch samples, then converts once at the centre code at the corner's supply and temperature and brackets the trimmed mid-scale transition with three more conversions, 8 conversions at tt and 9 elsewhere. The search set code -1 or 0 in every run, and every trimmed transition lies within -0.201 to +0.342 LSB of the ideal. The bench also divides the shift of the input-referred offset between trim code 0 and code +8 or -8 by the shift of the op-amp's auto-zero level: 0.4977 to 0.4993 over the 16 runs, 1.1 to 1.4% above the 63/128 by which the trimdac bench scales its sweep (design notes, section 1 item 23). The trimdac figures therefore read about 1% low, and the mean step over eight codes from the conversions reaches 0.8027 LSB in sample 1 at ff_hot's process; this stands in signoff/pending as trim_factor.
+The trim bench runs the tester search at 1.8 V and 27 C on each corner's process with four mismatch samples, then converts once at the centre code at the corner's supply and temperature and brackets the trimmed mid-scale transition with three more conversions, 8 conversions at tt and 9 elsewhere. The search set code -1 in four runs, 0 in eight and +1 in the four runs of sample 2, and every trimmed transition lies within -0.202 to +0.339 LSB of the ideal. The bench also divides the shift of the input-referred offset between trim code 0 and code +8 or -8 by the shift of the op-amp's auto-zero level: 0.4977 to 0.4994 over the 16 runs, 1.1 to 1.5% above the 63/128 by which the trimdac bench scales its sweep (design notes, section 1 item 23). The trimdac figures therefore read about 1% low, and the mean step over eight codes from the conversions reaches 0.8027 LSB in sample 1 at ff_hot's process; this stands in signoff/pending as trim_factor.
 
 The eight inputs of the dc bench are four code centres and four points 0.15 LSB from a transition, two on each side. In each dc run the tester search set trim code -1 in five conversions, and the eight inputs then converted within 1 LSB of the ideal algorithm at every corner. Every open row stands in signoff/pending with its reason.
 
