@@ -289,8 +289,11 @@ that now covers each case, or the step that brings it.
        generator's RC delays, which switched on both clock edges.
      - high (for CI)
      - A clock generator whose delays start on the rising edge alone and
-       reset at once on the falling edge, and a trim tree of 75 MOS
-       instead of 144.
+       reset at once on the falling edge, a trim tree of 75 MOS instead
+       of 144, and comparators whose keep nodes take one decision a
+       strobe, so that ngspice's truncation tolerance for circuits with
+       XSPICE devices can be 3 with a 20 ns step limit (29.5 s a
+       conversion).
      - The CPU of one conversion (``make``) and the time of ``.ci/run``,
        recorded in the README. The 20 s budget is not met and stands in
        signoff/pending with its attempts.
