@@ -119,6 +119,21 @@ After that run the retiming latches of the clock generator were changed, so that
 
 The settle bench, whose testbench also holds the clock generator, and the other benches were not run again on the changed circuit.
 
+### 3.6 Comparator with keep nodes
+
+The comparator then gained keep nodes between its StrongARM and its SR latch, so that only the first decision of a strobe reaches q (design notes, section 1 item 29). The comparator bench alone was run again at all six crossings on commit 477656d (`signoff sim crossings/crossings.toml comparator`, schematic, no mismatch). Both of its rows are met (q at most 0.23 mV, qb at vdd), and the following table gives its further figures. Decision times are at 1 and 10 mV of overdrive, the larger of the rising and falling decision.
+
+| Crossing | Upper, 1 mV | Upper, 10 mV | Lower, 1 mV | Lower, 10 mV | Offset, upper | Offset, lower | Kickback |
+|---|---|---|---|---|---|---|---|
+| ff_hot_1v62 | 1.85 ns | 1.76 ns | 2.32 ns | 2.16 ns | 0.26 mV | 0.27 mV | 317 mV |
+| ff_cold_1v98 | see below | see below | 1.84 ns | 1.71 ns | -1.24 mV | 0.26 mV | 440 mV |
+| ss_cold_low_rc | 2.58 ns | 2.45 ns | 4.26 ns | 3.86 ns | 0.27 mV | 0.28 mV | 302 mV |
+| ff_hot_high_rc | 1.42 ns | 1.35 ns | 1.92 ns | 1.76 ns | 0.26 mV | 0.26 mV | 267 mV |
+| sf | 1.78 ns | 1.69 ns | 2.26 ns | 2.15 ns | 0.26 mV | 0.27 mV | 387 mV |
+| fs | 1.79 ns | 1.71 ns | 2.92 ns | 2.69 ns | 0.26 mV | 0.27 mV | 297 mV |
+
+At ff_cold_1v98 the upper comparator again decides near its threshold out of order, as in section 2. It stayed low at +1 mV and went high one strobe later at -1 mV, so the bench's edge measurements read 201 ns at 1 mV and 4001 ns at 10 mV, where q was already high and the next rising edge came in the ramp. Its offset from the ramp reads -1.24 mV (-4.24 mV before the change). Errors of a few millivolts are far inside the +-125 mV that the redundancy corrects, and this was not traced further.
+
 ## 4 Run
 
 The whole set was run with `make crossings` on commit d0ffafc, every block as its schematic, with two ngspice runs at a time on the 8 cores, which other work shared. It took 873 s of wall time and 1738 s of CPU time (user and system time of the run and its children), which is 29.0 CPU-minutes. An earlier run of the same configuration and circuits on commit e20ac12 gave the same figures in 776 s of wall time and 25.8 CPU-minutes. The following table gives each bench's time a run in the later run, from its files' times. Each run is one ngspice process on a core of its own, so this is about its CPU time.
