@@ -87,11 +87,11 @@ One planted circuit fault runs in the sign-off run: tests/faults/ladder_unit_nod
 
 `make mdac` runs the mdac bench outside the sign-off run (32 runs, section 6). On the clock generator before the retiming changes of the design notes (section 1, items 22 and 26) it gave, without mismatch, 0.012 to 0.069% through C1 and 0.002 to 0.012% through C2 over the four corners, and over eight samples at ff_hot 0.061 to 0.097% through C1 (four samples above 0.07%) and 0.009 to 0.023% through C2. On the final clock generator it was run at tt without mismatch only: 0.056% through C1 and 0.0098% through C2. An intermediate clock generator, whose C1 switch rejoined the summing node in the A to B gap, read 0.7 to 3.4% through C2 at tt and ff_hot; that run found the fault of item 26.
 
-`make far-trim` runs the tester search at tt with every conversion's input moved by 11 LSB either way, so that the converter stands for a die that reads 11 LSB high or low, and then brackets the trimmed transition with three more conversions (run on this tree). For +11 LSB the search set code -14 in five conversions and the transition lies +0.290 LSB (+-0.062) from the ideal; for -11 LSB it set code +13 and the transition lies -0.340 LSB (+-0.113) from it. Both end inside the trim range within half a step.
+`make far-trim` runs the tester search at tt with every conversion's input moved by 11 LSB either way, so that the converter stands for a die that reads 11 LSB high or low, and then brackets the trimmed transition with three more conversions (run on commit 477656d). For +11 LSB the search set code -14 in five conversions and the transition lies +0.288 LSB (+-0.062) from the ideal; for -11 LSB it set code +13 and the transition lies -0.340 LSB (+-0.113) from it. Both end inside the trim range within half a step.
 
 `make crossings` ran each block's shortest bench at six crossings outside the locked corners, and doc/crossings.md records the results. settling (988 ns) and gain_end_codes (84.9 dB) are missed at ff, 1.62 V, 125 C with low passives, and both stand in signoff/pending with their causes and attempts.
 
-`make reset-check` (reset and over-range on transistors at tt, every block as its schematic, one transient of 93.4 us, 358 s of CPU, run on this tree) passes all 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversions after the inputs above VRH and below VRL.
+`make reset-check` (reset and over-range on transistors at tt, every block as its schematic, one transient of 93.4 us, 254 s of CPU, run on commit f4627cc, whose circuits and session are those of this tree) passes all 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversions after the inputs above VRH and below VRL.
 
 ## 5 Use
 
