@@ -8,6 +8,9 @@ mdac residue doubling error through C1 and C2
 * the end of every phase.
 
 .include $ROOT/benches/tb_core.spi
+* Leave chgtol at its default. At 1e-13 the charge that each phase edge
+* leaves on the summing node scatters by tens of microvolts from transfer to
+* transfer, and a pair 40 mV apart reads that as slope.
 .options klu reltol=2e-4 vntol=1e-7 abstol=1e-13
 
 * ---------------------------------------------------------------- frames
@@ -35,12 +38,13 @@ mdac residue doubling error through C1 and C2
 *
 * Only the first transfer of a frame is free of the op-amp's offset (about
 * 0.1 V at an end code), and a carried transfer also remembers the sub-DAC
-* level of the phase before it by a few tenths of a millivolt. The points of
-* a region therefore share their position in the frame and the previous
-* level. The last transfer of a history frame meets a fitted input after the
-* other previous level, and is read for that memory alone. Every residue
-* lies at least 15 mV inside the region of its level over a 20 mV spread of
-* the offset.
+* level of the phase before it by 0.1 to 0.25 mV. The points of a region
+* therefore share their position in the frame and the previous level. The
+* last transfer of a history frame meets a fitted input after the other
+* previous level, and is read for that memory alone. Every residue lies at
+* least 14 mV inside the region of its level at the nominal offset, and at
+* least 8 mV inside it over the 18 mV spread of that offset between mismatch
+* samples.
 
 * ---------------------------------------------------------------- input
 * Each value changes on the clock edge that starts the last amplify phase
