@@ -38,13 +38,12 @@ mdac residue doubling error through C1 and C2
 *
 * Only the first transfer of a frame is free of the op-amp's offset (about
 * 0.1 V at an end code), and a carried transfer also remembers the sub-DAC
-* level of the phase before it by 0.1 to 0.25 mV. The points of a region
+* level of the phase before it by up to 0.25 mV. The points of a region
 * therefore share their position in the frame and the previous level. The
 * last transfer of a history frame meets a fitted input after the other
 * previous level, and is read for that memory alone. Every residue lies at
-* least 14 mV inside the region of its level at the nominal offset, and at
-* least 8 mV inside it over the 18 mV spread of that offset between mismatch
-* samples.
+* least 13 mV inside the region of its level at every corner and mismatch
+* sample, and mdac_post.py refuses one within 5 mV.
 
 * ---------------------------------------------------------------- input
 * Each value changes on the clock edge that starts the last amplify phase
