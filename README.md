@@ -58,8 +58,8 @@ The figures below come from the sign-off run of commit 477656d, every block as i
 | power | at most 1 mW | 0.744 mW | tt | 0.256 mW | met |
 | bias_startup | at most 10 us | 0 us | every corner | 10 us | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | digital | | met |
-| doubling_error_c1 | at most 0.07% | 0.097% | ff_hot, sample 1, earlier clock generator (`make mdac`) | -0.027% | missed, outside the sign-off run |
-| doubling_error_c2 | at most 0.07% | 0.023% | ff_hot, sample 7, earlier clock generator (`make mdac`) | 0.047% | outside the sign-off run |
+| doubling_error_c1 | at most 0.07% | 0.0655% | ss_hot, sample 1, code +15 (`make mdac`) | 0.0045% | met, outside the sign-off run |
+| doubling_error_c2 | at most 0.07% | 0.0196% | ff_hot, sample 7 (`make mdac`) | 0.050% | met, outside the sign-off run |
 | dnl, missing_codes, sndr, model_agreement | see the specification | not measured | | | the model is not built |
 | logic_bench, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not measured | | | not built |
 
@@ -85,7 +85,7 @@ The eight inputs of the dc bench are four code centres and four points 0.15 LSB 
 
 One planted circuit fault runs in the sign-off run: tests/faults/ladder_unit_node.patch joins one resistor of a fine ladder unit to the wrong pair of nodes, and the row trim_levels fails under it (7.26 mV at tt in a run made by hand) and passes without it (faults check passed).
 
-`make mdac` runs the mdac bench outside the sign-off run (32 runs, section 6). On the clock generator before the retiming changes of the design notes (section 1, items 22 and 26) it gave, without mismatch, 0.012 to 0.069% through C1 and 0.002 to 0.012% through C2 over the four corners, and over eight samples at ff_hot 0.061 to 0.097% through C1 (four samples above 0.07%) and 0.009 to 0.023% through C2. On the final clock generator it was run at tt without mismatch only: 0.056% through C1 and 0.0098% through C2. An intermediate clock generator, whose C1 switch rejoined the summing node in the A to B gap, read 0.7 to 3.4% through C2 at tt and ff_hot; that run found the fault of item 26.
+`make mdac` runs the mdac bench outside the sign-off run (32 runs, section 6). It fits each sub-DAC region of each capacitor at trim codes 0, +15 and -16 from two transfers of one history, the same place in their frame after the same sub-DAC level, because a carried C1 transfer's offset follows the level of the B phase before it by up to about 0.16 mV (design notes, section 1 item 31). Over eight mismatch samples the worst figures through C1 are 0.034% at tt, 0.042% at ss_cold, 0.0655% at ss_hot (sample 1, code +15, region +1) and 0.031% at ff_hot, and through C2 0.016%, 0.018%, 0.019% and 0.0196%. The tt and ss_cold runs were made on commit 588303c. The ss_hot and ff_hot runs were made on the same bench with the comparator before its keep nodes, which sits on vout as load only in this bench. The bench also prints the change of a carried offset with the previous level: 117 to 138 uV through C1 and 4 to 12 uV through C2 at tt, 150 to 164 uV and 10 to 13 uV at ff_hot. The earlier plan, which fitted C1's region 0 from transfers after B phases at -1 and +1, read 0.061 to 0.096% through C1 at ff_hot.
 
 `make far-trim` runs the tester search at tt with every conversion's input moved by 11 LSB either way, so that the converter stands for a die that reads 11 LSB high or low, and then brackets the trimmed transition with three more conversions (run on commit 477656d). For +11 LSB the search set code -14 in five conversions and the transition lies +0.288 LSB (+-0.062) from the ideal; for -11 LSB it set code +13 and the transition lies -0.340 LSB (+-0.113) from it. Both end inside the trim range within half a step.
 
@@ -108,34 +108,34 @@ Longer runs are make targets whose results are recorded in section 4, and CI run
 |---|---|---|
 | `make reset-check` | reset and over-range on transistors at tt | about 6 min |
 | `make far-trim` | the tester search at tt for die offsets of +11 and -11 LSB, two sessions side by side | about 10 min |
-| `make mdac` | the mdac bench at the four corners with eight mismatch samples, through sweeps/mdac.toml | about 2 h |
+| `make mdac` | the mdac bench at the four corners with eight mismatch samples, through sweeps/mdac.toml | about 2.2 h |
 | `make crossings` | each block's shortest bench at the crossings that the locked corners miss, through crossings/crossings.toml (doc/crossings.md) | about 30 min |
 
 ## 6 Tools
 
 The project needs ngspice 45 with libngspice and d_cosim, Verilator, Icarus Verilog, Python 3 with pytest and numpy, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
-The cost of one conversion is measured with `make` (tools/convert.py, VIN 0.9 V), which converts twice in one transient at tt and prints the CPU time of each. The second conversion, 10 us back to back with the first, took 37.1 s with three other runs on the 8 cores (Gear integration, KLU, no step limit), against a budget of 20 s, which stands in signoff/pending with the attempts made (design notes, section 3). A dc run makes 13 conversions, five for the trim search and eight inputs, and a trim run 8 or 9.
+The cost of one conversion is measured with `make` (tools/convert.py, VIN 0.9 V), which converts twice in one transient at tt and prints the CPU time of each. The second conversion, 10 us back to back with the first, took 29.5 s on commit 477656d with two other runs on the 8 cores (Gear integration, KLU, ngspice's truncation tolerance for XSPICE circuits at 3 with a 20 ns step limit), against a budget of 20 s, which stands in signoff/pending with the attempts made (design notes, section 3). A dc run makes 13 conversions, five for the trim search and eight inputs, and a trim run 8 or 9.
 
-The following table gives the cost of each bench in the sign-off run. The trim and dc runs were timed from their files in the sign-off run of commit 0931259 below; the other benches were measured with `signoff sim` at each corner, six runs at a time on the 8 cores, and the slowest corner is given. Runs on a loaded machine cost up to about 40% more than on an idle one.
+The following table gives the cost of each bench in the sign-off run of commit 477656d on a fresh clone, timed from the files of each run. Two runs of the mdac bench shared the 8 cores with it, so up to ten processes ran at once and these times are up to about a fifth above the CPU time of each run; together they add up to 176 minutes against the 151 CPU-minutes that the whole run took.
 
-| Bench | Runs | CPU a run, slowest corner | Total CPU |
+| Bench | Runs | Time a run | Total |
 |---|---|---|---|
-| trim | 16 (4 samples) | 326 to 438 s (8 or 9 conversions) | about 100 min |
-| dc | 4 | 616 to 635 s (13 conversions) | about 42 min |
-| trimdac | 16 (4 samples) | 33 s (ss_cold) | 5.5 min |
-| settle | 4 | 140 s (ss_cold) | 7.5 min |
-| comparator | 4 | 114 s (tt) | 7.2 min |
-| clockgen | 4 | 97 s (ss_cold) | 6.3 min |
-| loop | 4 | 27 s (ss_cold) | 1.4 min |
-| opamp | 1 (ss_hot) | 17 s | 0.3 min |
-| ladder | 4, and 4 under the planted fault | 4 s (ss_cold) | 0.5 min |
-| startup | 4 | 3 s (ss_cold) | 0.2 min |
-| power | 1 (tt) | about 190 s | 3.2 min |
+| trim | 16 (4 samples) | 346 to 403 s (8 or 9 conversions) | 99 min |
+| dc | 4 | 565 to 592 s (13 conversions) | 39 min |
+| comparator | 4 | 157 to 173 s | 11.1 min |
+| clockgen | 4 | 104 to 126 s | 7.6 min |
+| settle | 4 | 99 to 110 s | 7.0 min |
+| trimdac | 16 (4 samples) | 12 to 39 s | 6.3 min |
+| power | 1 (tt) | 209 s | 3.5 min |
+| loop | 4 | 21 to 29 s | 1.6 min |
+| opamp | 1 (ss_hot) | 19 s | 0.3 min |
+| ladder | 4, and 4 under the planted fault | 3 to 6 s | 0.3 min |
+| startup | 4 | 1 to 2 s | 0.1 min |
 | logic (Icarus) | 1 | under 5 s | 0.1 min |
-| mdac | 32 (8 samples), not in the sign-off run | 206 to 271 s | about 2 h, from `make mdac` |
+| mdac | 32 (8 samples), not in the sign-off run | 191 to 280 s CPU (`signoff sim`) | about 2.2 h, from `make mdac` |
 | model, flow | 16 and 1 | not built | |
 
-The mdac bench costs 206 to 271 s a run under load against its budget of 120 s, so its 32 runs (about 2 CPU-hours) run from `make mdac` and not in CI; that cost and the settle bench's 140 s against 90 s stand in signoff/pending.
+The mdac bench costs about 250 s a run against the 120 s that would let its 32 runs join the sign-off run, so it runs from `make mdac` and not in CI, and that cost and the settle bench's 97 to 110 s against 90 s stand in signoff/pending.
 
-The whole `bash .ci/run` on a fresh clone of commit 0931259 with an empty HOME, with a copy of the shared folder beside it as in CI, took 1518 s of wall time (25.3 minutes) and 176.2 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores, exit 0, SIGNOFF OPEN. The README, the design notes, the design review and the reasons of two of the project's own rows in signoff/pending, which changed after that run, are the only differences from the tree that was timed. On 2 cores the run should take about 90 minutes, counted from the CPU time; a 2-core run was not made.
+The whole `bash .ci/run` on a fresh clone of commit 477656d with an empty HOME, with a copy of the shared folder beside it as in CI, took 1453 s of wall time (24.2 minutes) and 150.9 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores, exit 0, SIGNOFF OPEN, while two mdac runs shared the machine. On 2 cores the run should take about 76 minutes, counted from the CPU time; a 2-core run was not made.
