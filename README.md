@@ -43,7 +43,7 @@ The specification places the sub-ADC thresholds at Vcm ± 0.25 V. ALFRIC places 
 
 ## 4 Results
 
-The figures below come from the sign-off run of commit 477656d, every block as its schematic, since no layout is drawn yet (the sign-off run inside `bash .ci/run` on a fresh clone with an empty HOME, exit 0, last line SIGNOFF OPEN). Worst is the worst value over the corners tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C) and, where a row has them, over its mismatch samples. Margin is the distance from the worst value to the limit.
+The figures below come from the sign-off run of commit f56841b, which gave every figure of the run of commit 477656d again, every block as its schematic, since no layout is drawn yet (the sign-off run inside `bash .ci/run` on a fresh clone with an empty HOME, exit 0, last line SIGNOFF OPEN). Worst is the worst value over the corners tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C) and, where a row has them, over its mismatch samples. Margin is the distance from the worst value to the limit.
 
 | Row | Limit | Worst (schematic) | Where | Margin | Status |
 |---|---|---|---|---|---|
@@ -117,25 +117,25 @@ The project needs ngspice 45 with libngspice and d_cosim, Verilator, Icarus Veri
 
 The cost of one conversion is measured with `make` (tools/convert.py, VIN 0.9 V), which converts twice in one transient at tt and prints the CPU time of each. The second conversion, 10 us back to back with the first, took 29.5 s on commit 477656d with two other runs on the 8 cores (Gear integration, KLU, ngspice's truncation tolerance for XSPICE circuits at 3 with a 20 ns step limit), against a budget of 20 s, which stands in signoff/pending with the attempts made (design notes, section 3). A dc run makes 13 conversions, five for the trim search and eight inputs, and a trim run 8 or 9.
 
-The following table gives the cost of each bench in the sign-off run of commit 477656d on a fresh clone, timed from the files of each run. Two runs of the mdac bench shared the 8 cores with it, so up to ten processes ran at once and these times are up to about a fifth above the CPU time of each run; together they add up to 176 minutes against the 151 CPU-minutes that the whole run took.
+The following table gives the cost of each bench in the sign-off run of commit f56841b on a fresh clone, timed from the files of each run. Nothing else ran on the machine and at most eight runs ran at once, so each time is about the CPU time of its run; together they add up to 186 minutes against the 187 CPU-minutes that the whole run took.
 
 | Bench | Runs | Time a run | Total |
 |---|---|---|---|
-| trim | 16 (4 samples) | 346 to 403 s (8 or 9 conversions) | 99 min |
-| dc | 4 | 565 to 592 s (13 conversions) | 39 min |
-| comparator | 4 | 157 to 173 s | 11.1 min |
-| clockgen | 4 | 104 to 126 s | 7.6 min |
-| settle | 4 | 99 to 110 s | 7.0 min |
-| trimdac | 16 (4 samples) | 12 to 39 s | 6.3 min |
-| power | 1 (tt) | 209 s | 3.5 min |
-| loop | 4 | 21 to 29 s | 1.6 min |
-| opamp | 1 (ss_hot) | 19 s | 0.3 min |
-| ladder | 4, and 4 under the planted fault | 3 to 6 s | 0.3 min |
+| trim | 16 (4 samples) | 382 to 464 s (8 or 9 conversions) | 111 min |
+| dc | 4 | 579 to 621 s (13 conversions) | 40 min |
+| comparator | 4 | 127 to 136 s | 8.7 min |
+| clockgen | 4 | 100 to 106 s | 6.9 min |
+| settle | 4 | 111 to 135 s | 8.3 min |
+| trimdac | 16 (4 samples) | 13 to 38 s | 5.3 min |
+| power | 1 (tt) | 211 s | 3.5 min |
+| loop | 4 | 19 to 29 s | 1.6 min |
+| opamp | 1 (ss_hot) | 15 s | 0.3 min |
+| ladder | 4, and 4 under the planted fault | 2 to 4 s | 0.2 min |
 | startup | 4 | 1 to 2 s | 0.1 min |
 | logic (Icarus) | 1 | under 5 s | 0.1 min |
 | mdac | 32 (8 samples), not in the sign-off run | 191 to 280 s CPU (`signoff sim`) | about 2.2 h, from `make mdac` |
 | model, flow | 16 and 1 | not built | |
 
-The mdac bench costs about 250 s a run against the 120 s that would let its 32 runs join the sign-off run, so it runs from `make mdac` and not in CI, and that cost and the settle bench's 97 to 110 s against 90 s stand in signoff/pending.
+The mdac bench costs about 250 s a run against the 120 s that would let its 32 runs join the sign-off run, so it runs from `make mdac` and not in CI, and that cost and the settle bench's 97 to 135 s against 90 s stand in signoff/pending.
 
-The whole `bash .ci/run` on a fresh clone of commit 477656d with an empty HOME, with a copy of the shared folder beside it as in CI, took 1453 s of wall time (24.2 minutes) and 150.9 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores, exit 0, SIGNOFF OPEN, while two mdac runs shared the machine. On 2 cores the run should take about 76 minutes, counted from the CPU time; a 2-core run was not made.
+The whole `bash .ci/run` on a fresh clone of commit f56841b with an empty HOME, with a copy of the shared folder beside it as in CI, took 1573 s of wall time (26.2 minutes) and 187.0 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores with nothing else running, exit 0, SIGNOFF OPEN. The same run of commit 477656d, whose circuits, benches and session are those of f56841b, took 1453 s and 150.9 CPU-minutes while two mdac runs shared the machine, with every figure equal, so the CPU time of the same work varies by about a fifth on this machine. The README, the design notes and signoff/pending, which changed after the run of f56841b, are the only differences from the tree that was timed. On 2 cores the run should take about 95 minutes, counted from the CPU time; a 2-core run was not made.
