@@ -58,7 +58,7 @@ The figures below come from the sign-off run of commit f56841b, which gave every
 | power | at most 1 mW | 0.744 mW | tt | 0.256 mW | met |
 | bias_startup | at most 10 us | 0 us | every corner | 10 us | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | digital | | met |
-| doubling_error_c1 | at most 0.07% | 0.0655% | ss_hot, sample 1, code +15 (`make mdac`) | 0.0045% | met, outside the sign-off run |
+| doubling_error_c1 | at most 0.07% | 0.0657% | ss_hot, sample 1, code +15 (`make mdac`) | 0.0043% | met, outside the sign-off run |
 | doubling_error_c2 | at most 0.07% | 0.0196% | ff_hot, sample 7 (`make mdac`) | 0.050% | met, outside the sign-off run |
 | dnl, missing_codes, sndr, model_agreement | see the specification | not measured | | | the model is not built |
 | logic_bench, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not measured | | | not built |
@@ -85,7 +85,7 @@ The eight inputs of the dc bench are four code centres and four points 0.15 LSB 
 
 One planted circuit fault runs in the sign-off run: tests/faults/ladder_unit_node.patch joins one resistor of a fine ladder unit to the wrong pair of nodes, and the row trim_levels fails under it (7.26 mV at tt in a run made by hand) and passes without it (faults check passed).
 
-`make mdac` runs the mdac bench outside the sign-off run (32 runs, section 6). It fits each sub-DAC region of each capacitor at trim codes 0, +15 and -16 from two transfers of one history, the same place in their frame after the same sub-DAC level, because a carried C1 transfer's offset follows the level of the B phase before it by up to about 0.16 mV (design notes, section 1 item 31). Over eight mismatch samples the worst figures through C1 are 0.034% at tt, 0.042% at ss_cold, 0.0655% at ss_hot (sample 1, code +15, region +1) and 0.031% at ff_hot, and through C2 0.016%, 0.018%, 0.019% and 0.0196%. The tt and ss_cold runs were made on commit 588303c. The ss_hot and ff_hot runs were made on the same bench with the comparator before its keep nodes, which sits on vout as load only in this bench. The bench also prints the change of a carried offset with the previous level: 117 to 138 uV through C1 and 4 to 12 uV through C2 at tt, 150 to 164 uV and 10 to 13 uV at ff_hot. The earlier plan, which fitted C1's region 0 from transfers after B phases at -1 and +1, read 0.061 to 0.096% through C1 at ff_hot.
+`make mdac` runs the mdac bench outside the sign-off run (32 runs, section 6). It fits each sub-DAC region of each capacitor at trim codes 0, +15 and -16 from two transfers of one history, the same place in their frame after the same sub-DAC level, because a carried C1 transfer's offset follows the level of the B phase before it by up to about 0.16 mV (design notes, section 1 item 31). Over eight mismatch samples the worst figures through C1 are 0.034% at tt, 0.042% at ss_cold, 0.0657% at ss_hot (sample 1, code +15, region +1) and 0.031% at ff_hot, and through C2 0.016%, 0.018%, 0.019% and 0.0196% (`signoff sim sweeps/mdac.toml mdac`, tt and ss_cold on commit 588303c, ss_hot and ff_hot on commit f56841b, with the same circuits and bench). The bench also prints the change of a carried offset with the previous level: 117 to 138 uV through C1 and 4 to 12 uV through C2 at tt, 150 to 163 uV and 10 to 13 uV at ff_hot. The earlier plan, which fitted C1's region 0 from transfers after B phases at -1 and +1, read 0.061 to 0.096% through C1 at ff_hot.
 
 `make far-trim` runs the tester search at tt with every conversion's input moved by 11 LSB either way, so that the converter stands for a die that reads 11 LSB high or low, and then brackets the trimmed transition with three more conversions (run on commit 477656d). For +11 LSB the search set code -14 in five conversions and the transition lies +0.288 LSB (+-0.062) from the ideal; for -11 LSB it set code +13 and the transition lies -0.340 LSB (+-0.113) from it. Both end inside the trim range within half a step.
 
