@@ -138,4 +138,4 @@ The following table gives the cost of each bench in the sign-off run of commit f
 
 The mdac bench costs about 250 s a run against the 120 s that would let its 32 runs join the sign-off run, so it runs from `make mdac` and not in CI, and that cost and the settle bench's 97 to 135 s against 90 s stand in signoff/pending.
 
-The whole `bash .ci/run` on a fresh clone of commit f56841b with an empty HOME, with a copy of the shared folder beside it as in CI, took 1573 s of wall time (26.2 minutes) and 187.0 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores with nothing else running, exit 0, SIGNOFF OPEN. The same run of commit 477656d, whose circuits, benches and session are those of f56841b, took 1453 s and 150.9 CPU-minutes while two mdac runs shared the machine, with every figure equal, so the CPU time of the same work varies by about a fifth on this machine. The README, the design notes and signoff/pending, which changed after the run of f56841b, are the only differences from the tree that was timed. On 2 cores the run should take about 95 minutes, counted from the CPU time; a 2-core run was not made.
+The whole `bash .ci/run` on a fresh clone of commit f56841b with an empty HOME, with a copy of the shared folder beside it as in CI, took 1573 s of wall time (26.2 minutes) and 187.0 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores with nothing else running, exit 0, SIGNOFF OPEN. The same run of commit 477656d, whose circuits, benches and session are those of f56841b, took 1453 s and 150.9 CPU-minutes while two mdac runs shared the machine, with every figure equal, so the CPU time of the same work varies by about a fifth on this machine. The README, the design notes and signoff/pending, which changed after the run of f56841b, are the only differences from the tree that was timed. A second fresh-clone run of commit 365fdbe, which differs from f56841b only in this README and the reasons in signoff/pending, again with nothing else running, gave every figure equal but took 1931 s (32.2 minutes) and 225.9 CPU-minutes, with every bench 17 to 33% slower; this breaks the budget of 30 minutes and 200 CPU-minutes and stands in signoff/pending as ci_time. On 2 cores the run should take about 95 to 115 minutes, counted from the CPU time of the two runs; a 2-core run was not made.
