@@ -76,3 +76,16 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 8. **mdac bench cost.** The bench needs two points of one kind of transfer in each sub-DAC region of each capacitor at three trim codes, because only a frame's first A transfer is free of the op-amp offset: twelve frames and 61 phases, 48.55 us. Its cost follows the phases, about 400 time points each, most within 50 ns after each clock edge. At reltol 2e-4 it costs 206 to 271 s a run under load (179 s at tt with two runs at a time), within 0.0024% of a run at reltol 1e-5 with a 5 ns step (491 s). reltol 1e-4 cost 199 s, 3e-4 cost 159 s at the bound of 0.003%, 1e-4 with trtol 25 cost 132 s with figures 0.0042% off, and Gear cost 283 s. The 32 runs would take about 2 CPU-hours, so the bench runs from `make mdac` outside the sign-off run. A profile of that deck at tt (169.7 s, 123,111 Newton iterations) gave 307 accepted and 107 rejected points a phase, the rejections set by the truncation error and not by Newton, and the points spread over the clock edge, the strobe, the forced levels and the switches closing. Moving the deck's select, input and trim changes onto the clock's own corners saved 4% of the points, and a step limit of 100 ns instead of 20 ns saved a few percent more with the figures within 0.00014%. With matched histories (section 1 item 31) the plan grew to 17 frames and 85 phases (64.5 us). Against a run of that plan at reltol 1e-5 with a 5 ns step (504 s at tt), reltol 2e-4 agrees region by region within 0.0013% at tt and 0.0015% at ff_hot and within 0.0044% at ss_hot in one region (0.0027% in the printed figures), at about 250 s a run and 150,000 to 162,000 iterations. reltol 3e-4 was 0.0044% off at tt, reltol 5e-4 0.0096% in one region at ff_hot while the printed worst agreed within 0.0012%, and chgtol 1e-13 with reltol 1e-4 (120 s) moved every carried offset by 0.15 to 0.45 mV and one C2 region by 0.023%. The 32 runs take about 2.2 CPU-hours, against the sign-off run's 200 CPU-minutes in all, so the bench stays in `make mdac`.
 9. **Truncation tolerance with XSPICE devices.** ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, so the d_cosim sequencer holds every step of the converter to a seventh of the usual truncation error; `.options trtol` does not change it, the control variable xtrtol does. xtrtol 3 with a largest step of 20 ns (without one, ngspice limits the step to tstep, 10 ns) cut a conversion at tt from 27,382 to 21,038 Newton iterations, with every code and digit of 0.342, 0.9, 1.26, 0.614063 and 0.749609 V unchanged at tt, ss_cold and ff_hot and the last residues within 1.3 mV, and a clock cycle took about 350 accepted time points against 555. In the sign-off run of a fresh clone with these settings, the trim search of ff_hot sample 3 converted at trim code -4 to a last residue of -795 mV and code 128 instead of 125, stopped on code -4 and left the trimmed offset at -3.30 LSB. The same session with trtol 1 and no step limit gives 125 there, so both settings are withdrawn and the conversion keeps its earlier cost. xtrtol 5 and 7 had already changed a late digit at 1.26 V, and without the comparator change of section 1 item 24 xtrtol 7 gave codes 151, 64 and 160 for 153, 10 and 153. The cause was a comparator decision turned over after its tail cut-off (section 1 item 29). With the keep nodes of that item, xtrtol 3 and a 20 ns step limit are used again: the codes and digits of the five inputs are unchanged at tt, ss_cold and ff_hot with last residues within 0.92 mV, the ff_hot sample 3 search ends on trim code 0 as with trtol 1, `make reset-check` passes 11 of 11, and the second conversion of `make` took 35.3 s against 45.0 s for the earlier tree run beside it (22% less, two runs on a lightly loaded machine), about 29 s on the scale of the 37.1 s measured before. Looser settings were measured on the same five inputs with the new comparator against the earlier tree at its defaults. xtrtol 5 (31% fewer Newton iterations) and xtrtol 7 (41% fewer) keep every code but move the last residue by up to 2.06 mV at tt and 6.9 mV at ff_hot. xtrtol 3 with reltol 2e-3 moves it by 2.72 mV at tt. xtrtol 3 with chgtol 1e-13 (54% fewer) gives code 55 for 80 at 0.614063 V, because one 0.94 ns step across the strobe's fall, the tail's cut-off, the reset and the precharge of the keep nodes left both SR latches in their other state. None of these is used.
 10. **Step limit of the clock generator bench.** A largest step of 2 ns in the clockgen bench, whose `tran 0.2n` limits the step to 0.2 ns, cut its CPU at tt from 91.9 to 16.2 s, but the transitions that no source breakpoint marks were stepped over: the rise time of az read 1.68 ns for 0.39 ns, its fall time was not found, break-before-make read 3.77 ns for 4 ns and retime_level 0.575 V for 0.223 V. The bench keeps its 0.2 ns step, and so does the comparator bench.
+11. **Profile of a conversion by substitution.** Each block of the converter was replaced in turn by an ideal stand-in in a scratch copy of the `make` deck (tt, 1.8 V, 27 C, trim code 0, 0.9 V, a 22.5 us transient holding reset and two conversions, run in batch ngspice with the committed session's settings). Every stand-in kept code 153 in both conversions. The variants of one group ran side by side with a copy of the unchanged deck, because the CPU time of one and the same deck varied from 99.8 to 139.6 s between runs at other times on this machine. The following table gives each block's share as the CPU saved against the unchanged deck of its group (105.2 s and 108.0 s), with the Newton iterations of the transient (48,660 unchanged), which do not depend on the machine.
+
+   | Replaced by a stand-in | CPU | Saved | Iterations |
+   |---|---|---|---|
+   | clock generator (XSPICE gates, latches and bridges with the same decode, 3 ns strobe lead, 15 ns strobe, 20 ns gap) | 57.6 s | 45% | 32,617 |
+   | both comparators (sampling flip-flop on the strobe's rising edge) | 72.5 s | 31% | 40,459 |
+   | ladder (behavioural thresholds, vtp, vtn and vcmf at vcm) | 83.9 s | 20% | 49,734 |
+   | sub-DAC (behavioural level and two switches) | 89.7 s | 15% | 47,666 |
+   | op-amp (one-pole transconductor, 80 dB, 53 MHz) | 98.9 s | 8% | 48,967 |
+   | sequencer model delay 5 ns for 0.5 ns | 101.3 s | 6% | 47,116 |
+   | bias (two 10 uA sources) | 105.2 s | 3% | 48,482 |
+
+   The shares overlap, because every device is evaluated at each iteration that any block causes, so they add up to more than the whole. Device evaluation took about three quarters of the transient (ngspice's `rusage`), and a micro deck of 200 devices gave about 1.5 us an iteration for every MOS size and type in the converter and 0.11 us for a resistor unit, so the per-iteration cost follows the device count: clock generator 144 MOS, comparators 126, ladder 75 MOS and 507 resistor units (each with an inner node and two parasitic capacitors, which also enlarge the matrix), sub-DAC 78, op-amp 53. The clock generator also sets a third of the iterations and 42% of the rejected time points (2,905 against 1,683 with its stand-in), from its RC ramps and the edges it spreads over the first 30 ns of each cycle. A histogram of the accepted time points over the clock cycle gave 343 a cycle, about 230 of them in the first 30 ns after the rising edge and 46 in the 5 ns after the falling edge, where the stand-in needs 15: the generator's ramp, gap and retiming nodes all switch on the falling edge although no switch moves there. The shared-library session of `make` cost 8% more CPU than the batch deck in the same period (112.7 s against 104.5 s for the same 22.5 us), which bounds the cost of its status callback, output logging and read-back. No cut in the circuit has been made from this profile yet.
