@@ -52,7 +52,7 @@ XRD      tailp    tailn    vss  sky130_fd_pr__res_high_po w=1.41 l=20 $ keeps 0.
 * ------------------------------------------------------------------ cascode and folding references
 XMR      ibref    ibref    vss      vss  sky130_fd_pr__nfet_01v8      w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58  $ 10 uA from ib_trim
 XMBP     vbp      ibref    vss      vss  sky130_fd_pr__nfet_01v8      w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58
-XMPB     vbp      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58  $ density of XMFP and XMOL
+XMPB     vbp      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58  $ density of XMFP
 XMBC     vbpc     ibref    vss      vss  sky130_fd_pr__nfet_01v8      w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58
 XMPC     vbpc     vbpc     vdd      vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=2    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ folding source Vsd 0.27 V at ss_cold
 XMPN     vbnc     vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      w=16    l=2    ad=4.64   as=4.64   pd=32.58  ps=32.58
@@ -65,14 +65,18 @@ XMCP     out1     vbpc     foldp    vdd  sky130_fd_pr__pfet_01v8_lvt  w=64    l=
 XMCN     mirr     vbpc     foldn    vdd  sky130_fd_pr__pfet_01v8_lvt  w=64    l=1    ad=18.56  as=18.56  pd=128.6  ps=128.6
 
 * ------------------------------------------------------------------ bottom mirror
-XMNCP    out1     vbnc     srcp     vss  sky130_fd_pr__nfet_01v8      w=48    l=1    ad=13.92  as=13.92  pd=96.58  ps=96.58
-XMNCN    mirr     vbnc     srcn     vss  sky130_fd_pr__nfet_01v8      w=48    l=1    ad=13.92  as=13.92  pd=96.58  ps=96.58
+XMNCP    out1     vbnc     srcp     vss  sky130_fd_pr__nfet_01v8      w=96    l=1    ad=27.84  as=27.84  pd=192.6  ps=192.6  $ Vdsat 0.14 V at ff_hot, so out1 at Vgs of XMO holds the cascode
+XMNCN    mirr     vbnc     srcn     vss  sky130_fd_pr__nfet_01v8      w=96    l=1    ad=27.84  as=27.84  pd=192.6  ps=192.6
 XMNMP    srcp     mirr     vss      vss  sky130_fd_pr__nfet_01v8      w=64    l=2    ad=18.56  as=18.56  pd=128.6  ps=128.6  $ l=2 for the output resistance, 90 dB at ss_hot
 XMNMN    srcn     mirr     vss      vss  sky130_fd_pr__nfet_01v8      w=64    l=2    ad=18.56  as=18.56  pd=128.6  ps=128.6
 
 * ------------------------------------------------------------------ output stage
-XMO      out      out1     vss      vss  sky130_fd_pr__nfet_01v8      w=48    l=1    ad=13.92  as=13.92  pd=96.58  ps=96.58  $ gm near 0.8 mS at 57 uA
-XMOL     out      vbp      vdd      vdd  sky130_fd_pr__pfet_01v8      w=96    l=2    ad=27.84  as=27.84  pd=192.6  ps=192.6  $ six times XMPB
+XMO      out      out1     vss      vss  sky130_fd_pr__nfet_01v8      w=48    l=1    ad=13.92  as=13.92  pd=96.58  ps=96.58  $ gm near 0.8 mS at 57 uA, Vgs sets out1
+XMOL     out      vbo      vdd      vdd  sky130_fd_pr__pfet_01v8      w=192   l=2    ad=55.68  as=55.68  pd=384.6  ps=384.6  $ six times XMPO, Vdsat 0.16 V for 1.3 V out at 1.62 V
+
+* ------------------------------------------------------------------ output load reference
+XMBO     vbo      ibref    vss      vss  sky130_fd_pr__nfet_01v8      w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58  $ 10 uA
+XMPO     vbo      vbo      vdd      vdd  sky130_fd_pr__pfet_01v8      w=32    l=2    ad=9.28   as=9.28   pd=64.58  ps=64.58  $ density of XMOL
 
 * ------------------------------------------------------------------ compensation
 XCC1     comp     out      sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ Cc 2.5 pF, bottom plates on the low-impedance output

@@ -40,6 +40,7 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 29. **Comparator decision turned over after the tail cut-off.** With ngspice's truncation tolerance at 3 and a 20 ns step limit (section 3 item 9), the trim search of ff_hot sample 3 converted at trim code -4 to code 128 instead of 125. D2 was wrong: the upper comparator decided correctly 5.7 ns into the strobe with vout 140.6 mV below th_hi, its tail cut off, and its n side (da, db, tail, tsrc, ob) floating at 0.246 V. About 11 ns into the strobe one step of 0.57 ns came back with oa at 0.85 V and ob at 1.07 V, which reopened the tail through the NOR of item 24, and the latch settled in its other state while the strobe was still high. oa's charge can drain into the floating tail nodes, so the cut-off latch still had two solutions. The SR latch now follows two keep nodes, which the reset precharges and which sa or sb can discharge only while the other one is still high, so only the first decision of a strobe reaches q (10 MOS more in each comparator). With the same settings that search now converts at code -4 to 125 with the digits of trtol 1 and the last residue within 0.1 mV, and ends on trim code 0 as with trtol 1 (scratch session of ff process, low passives, 1.8 V, 27 C, mismatch sample 3). The comparator bench at tt, ss_cold and ff_hot keeps its offsets within 0.001 mV; the decision at 1 mV takes up to 0.07 ns longer, the supply rises from 1.92 to 2.19 uA at tt, and the kickback on 20 kOhm is 378 mV at tt (403 mV before).
 30. **Settle bench levels changed before the last switch opened.** The settle bench changed its forced sub-DAC levels 3 ns after the clock edge, before the ended phase's sub-DAC switch opens at ss_hot (about 4.5 ns), as the mdac bench once did (section 2 item 18). In the kick frame this moved C1's bottom plate off VRL before it started sampling, which made the kick smaller than the one the bench means to apply. With the levels changed 10 ns after the edge, the settling time at ss_hot is 548.7 ns (kick at code +15) for 534 ns before (step at code +15); ss_cold gives 501.1 ns, tt 381.4 ns and ff_hot 500.8 ns (signoff sim settle, schematic, commit b9745d3).
 31. **C1's carried offset follows the previous sub-DAC level.** The C1 miss of item 25 comes from the pair of carried transfers in region 0, whose two transfers follow a B phase at level -1 and a B phase at level +1. Their offsets differ by 0.10 to 0.25 mV over the eight ff_hot samples, and over the 0.1 to 0.18 V between the points that difference reads as a slope error of up to 0.1%. With both transfers of that pair after the same B level, samples 1 and 2 read 0.029 and 0.026% for 0.096 and 0.062%, and C1's offset-free regions stay at 0.0025 to 0.030% (scratch decks of the mdac bench at ff_hot, schematic). C2's carried offset follows the previous A level by 0.01 to 0.04 mV. At the converter's input the effect is a few hundredths of an LSB, because a residue error after the first transfer counts half at the input and later ones less. The mdac bench now fits every region from transfers of one history, their place in the frame and the level before them, and refuses a region that mixes two. Three history frames at code 0 read the effect itself at inputs within 10 mV of each other, printed as history_offset_c1_uv and history_offset_c2_uv: 128 and 9.4 uV at tt, 12.1 and 0.5 uV at ss_cold, 32.7 and 4.2 uV at ss_hot and 155 and 12.8 uV at ff_hot without mismatch (make mdac plan, schematic).
+32. **Op-amp gain at the fast, hot corners.** The opamp bench gave 85.998 dB at ff_hot (code -16, 0.30 V out) and 84.90 dB at the crossing ff, 1.62 V, 125 C (code -16, 1.30 V out), against 86 dB. Printed operating points of a scratch copy showed two causes. At 0.30 V out the output NMOS XMO is within two Vdsat of the triode edge (0.15 V at ff_hot) and its output conductance triples. The first stage could not make up for it, because its NMOS cascode XMNCP had only 94 mV above its Vdsat of 0.19 V, with out1 held at the Vgs of XMO (0.63 V), and its conductance of 40 uS set the first stage's output resistance. Neither widening nor lengthening XMO helped (83.3 to 86.0 dB over twelve sizes at ff_hot), since any lower Vdsat of XMO also lowers out1, and neither did moving vbnc (76.6 to 86.0 dB). At 1.30 V out and 1.62 V the PMOS load XMOL was 92 mV above its Vdsat of 0.228 V. The cascodes XMNCP and XMNCN are now 96/1 um, and XMOL is 192/2 um on a reference of its own (XMBO, XMPO, 10 uA), six times XMPO as before, which lowers its Vdsat to about 0.16 V. The opamp bench then gives 88.66 dB at ff_hot, 91.32 dB at ss_hot, 95.94 dB at ss_cold and 96.32 dB at tt, and 88.04 dB at ff_hot_1v62, and the row gain_end_codes is judged at every corner. The sampling loop's margin is 65.43 deg at ss_cold and 60.71 deg at ss_cold_low_rc (61.06 deg before), settling 543.4 ns at ss_hot and power 0.763 mW at tt (signoff sim, no mismatch, schematic).
 
 ## 2 Logic and simulation
 
