@@ -1,122 +1,130 @@
-trim DAC range and step over all 32 codes
+trim DAC range and step over all 32 codes at the measured weight
 * ============================================================================
-* trimdac.sp  trim DAC shift at the converter input, DC sweep
+* trimdac.sp  trim DAC shift at the converter input, weight measured
 * ============================================================================
 *
 * The core sits in its sampling configuration, where the auto-zero switch
-* closes the op-amp in unity gain with its real loads. The input-referred
-* shift of each code is scaled by 63/128, the weight of the op-amp offset in
-* the six transfers after the offset-free flip.
+* closes the op-amp in unity gain with its real loads, and the shift of each
+* code is swept in DC. A short transient of S F A B A at trim codes -8, 0 and
+* +8 measures the weight of that shift at the converter input, which the
+* sweep is scaled by.
 
-.include $ROOT/cells/mdac_core.sp
+.include $ROOT/benches/tb_core.spi
+.options klu
+.param sel_delay=0.5n
 
-* ---------------------------------------------------------------- supply and references
-Vsup  sup   0     {vdd}
-Rsup  sup   vdd   1
-Vrh   rh    0     1.3
-Rrh   rh    vrefh 100
-Crh   vrefh 0     100p
-Vcmr  cm    0     0.8
-Rcmr  cm    vcm   100
-Ccmr  vcm   0     100p
-Vrl   rl    0     0.3
-Rrl   rl    vrefl 100
-Crl   vrefl 0     100p
-Vin   ins   0     0.8
-Rin   ins   vin   100
-Cin   vin   0     10p
+* ---------------------------------------------------------------- input at Vcm
+Vin   ins 0 0.8
+Rin   ins vin 100
+Cin   vin 0 10p
 
 * ---------------------------------------------------------------- trim pins
-Vt0   ts0   0     0
-Rt0   ts0   t0    1k
-Vt1   ts1   0     0
-Rt1   ts1   t1    1k
-Vt2   ts2   0     0
-Rt2   ts2   t2    1k
-Vt3   ts3   0     0
-Rt3   ts3   t3    1k
-Vt4   ts4   0     0
-Rt4   ts4   t4    1k
+* Vcode holds u = c + 16, which runs over codes c = -16 to 15. The pins carry
+* c in two's complement, whose sign bit t4 is the complement of bit 4 of u.
+Vcode code 0 16
+Bt0   ts0 0 v={vdd}*(floor(v(code)/1 + 0.01) - 2*floor(v(code)/2 + 0.01))
+Bt1   ts1 0 v={vdd}*(floor(v(code)/2 + 0.01) - 2*floor(v(code)/4 + 0.01))
+Bt2   ts2 0 v={vdd}*(floor(v(code)/4 + 0.01) - 2*floor(v(code)/8 + 0.01))
+Bt3   ts3 0 v={vdd}*(floor(v(code)/8 + 0.01) - 2*floor(v(code)/16 + 0.01))
+Bt4   ts4 0 v={vdd}*(1 - floor(v(code)/16 + 0.01) + 2*floor(v(code)/32 + 0.01))
+Rt0   ts0 tp0 1k
+Rt1   ts1 tp1 1k
+Rt2   ts2 tp2 1k
+Rt3   ts3 tp3 1k
+Rt4   ts4 tp4 1k
 
-* ---------------------------------------------------------------- blocks
-Xbias  vdd 0 ib_amp ib_trim bias
-Xlad   vdd 0 vrefh vrefl vcm t0 t1 t2 t3 t4 th_hi th_lo vtp vtn vcmf ladder
-Xcore  vdd 0 vin vcm vcmf out out c1b c2b vtp vtn ib_amp ib_trim
-+ az az_b smp smp_b fbk fbk_b c1o c1o_b c1v c1v_b c1x c1x_b
-+ c2o c2o_b c2v c2v_b c2x c2x_b mdac_core
-Xsdac  vdd 0 vrefh vcm vrefl lvl0 lvl1 lvl0 lvl1 pa pa_b pb pb_b c1b c2b subdac
-Xcmphi vdd 0 out th_hi stb qh qhb comparator
-Xcmplo vdd 0 th_lo out stb ql qlb comparator
-Cwout  out 0 60f
-Vstb   stb  0 0
-Vlvl0  lvl0 0 0
-Vlvl1  lvl1 0 {vdd}
+* ---------------------------------------------------------------- clock
+* The operating point is the sampling phase with the clock low. Each rising
+* edge starts the next phase: F at 0.3 us, then A, B and A of 1 us.
+Vclk  clks 0 pwl(0 0 0.3u 0 0.301u {vdd} 0.55u {vdd} 0.551u 0
++ 0.8u 0 0.801u {vdd} 1.3u {vdd} 1.301u 0 1.8u 0 1.801u {vdd} 2.3u {vdd} 2.301u 0
++ 2.8u 0 2.801u {vdd} 3.3u {vdd} 3.301u 0)
+Rclk  clks clk 50
 
-* ---------------------------------------------------------------- sampling phase
-Vaz   az    0 {vdd}
-Vazb  az_b  0 0
-Vsmp  smp   0 {vdd}
-Vsmpb smp_b 0 0
-Vfbk  fbk   0 0
-Vfbkb fbk_b 0 {vdd}
-Vc1o  c1o   0 0
-Vc1ob c1o_b 0 {vdd}
-Vc1v  c1v   0 0
-Vc1vb c1v_b 0 {vdd}
-Vc1x  c1x   0 {vdd}
-Vc1xb c1x_b 0 0
-Vc2o  c2o   0 0
-Vc2ob c2o_b 0 {vdd}
-Vc2v  c2v   0 0
-Vc2vb c2v_b 0 {vdd}
-Vc2x  c2x   0 0
-Vc2xb c2x_b 0 {vdd}
-Vpa   pa    0 0
-Vpab  pa_b  0 {vdd}
-Vpb   pb    0 0
-Vpbb  pb_b  0 {vdd}
+* ---------------------------------------------------------------- phase selects
+* Each select follows its rising edge by sel_delay, as the sequencer's do.
+Vsels sss 0 pwl(0 {vdd} {0.3u+sel_delay} {vdd} {0.301u+sel_delay} 0)
+Vself ssf 0 pwl(0 0 {0.3u+sel_delay} 0 {0.301u+sel_delay} {vdd} {0.8u+sel_delay} {vdd} {0.801u+sel_delay} 0)
+Vsela ssa 0 pwl(0 0 {0.8u+sel_delay} 0 {0.801u+sel_delay} {vdd} {1.8u+sel_delay} {vdd} {1.801u+sel_delay} 0
++ {2.8u+sel_delay} 0 {2.801u+sel_delay} {vdd})
+Vselb ssb 0 pwl(0 0 {1.8u+sel_delay} 0 {1.801u+sel_delay} {vdd} {2.8u+sel_delay} {vdd} {2.801u+sel_delay} 0)
+Rsels sss sel_s 100
+Rself ssf sel_f 100
+Rsela ssa sel_a 100
+Rselb ssb sel_b 100
+Csels sel_s 0 5f
+Cself sel_f 0 5f
+Csela sel_a 0 5f
+Cselb sel_b 0 5f
+
+* ---------------------------------------------------------------- sub-DAC at Vcm
+Vhi   hi  0 0
+Vhib  hib 0 {vdd}
+Vlo   lo  0 0
+Vlob  lob 0 {vdd}
+
+* ---------------------------------------------------------------- comparator load
+Vstb   stb 0 0
+Xcmphi vdd 0 vout th_hi stb qh qhb comparator
+Xcmplo vdd 0 th_lo vout stb ql qlb comparator
 
 .control
 set num_threads=1
-save v(out) v(vcmf) v(vtp) v(vtn) v(sup)
+save v(vout) v(vcm) v(vcmf) v(vtp) v(vtn)
 
-* ---------------------------------------------------------------- code sweep
-* Every vector is made before the first op, in the constant plot, because a
-* vector made after it would be lost when the next op opens a new plot.
-* Index u = c + 16 runs over codes -16 to 15. The pins carry c in two's
-* complement, whose sign bit t4 is the complement of bit 4 of u.
-let high = 0
-let shift = vector(32)
-let level = vector(32)
-let index = 0
-let rest = 0
-let bit = 0
-let half = 0
+* ---------------------------------------------------------------- weight transients
+* Every vector is made before the first analysis, in the constant plot,
+* because a vector made after it would be lost with that analysis's plot.
+* Each level is read against vcm 2 ns before the edge that ends its phase,
+* on the 2 ns grid of the linearized waveform: the auto-zero level in S, the
+* residue of the offset-free A transfer (r2) and that of the carried A
+* transfer after C2's carried B transfer (r4).
+let frame_code = vector(3)
+let zero_level = vector(3)
+let flip_residue = vector(3)
+let carried_residue = vector(3)
+let frame_code[0] = 8
+let frame_code[1] = 16
+let frame_code[2] = 24
+let frame = 0
 let value = 0
-op
-let high = v(sup)
-while index < 32
-  let rest = index
-  let bit = 0
-  while bit < 5
-    let half = floor(rest/2)
-    let value = high*(rest - 2*half)
-    if bit = 4
-      let value = high - value
-    end
-    set pin = "$&bit"
-    alter vt$pin dc = $&value
-    let rest = half
-    let bit = bit + 1
-  end
-  op
-  let shift[index] = v(out) - v(vcmf)
-  let level[index] = v(vtp) - v(vtn)
-  let index = index + 1
+while frame < 3
+  let value = frame_code[frame]
+  alter vcode dc = $&value
+  tran 2n 3.8u 0 20n
+  linearize v(vout) v(vcm)
+  let residue = v(vout) - v(vcm)
+  let value = residue[149]
+  set zero = "$&value"
+  let value = residue[899]
+  set flip = "$&value"
+  let value = residue[1899]
+  set carried = "$&value"
+  destroy all
+  setplot const
+  let zero_level[frame] = $zero
+  let flip_residue[frame] = $flip
+  let carried_residue[frame] = $carried
+  let frame = frame + 1
 end
 
-* ---------------------------------------------------------------- figures
-let lsb_per_volt = 63/128/3.90625e-3
+* ---------------------------------------------------------------- weight
+* With equal digits a conversion's last residue takes every carried A
+* transfer's offset like r4's and every carried B transfer's like r3's, so
+* its input-referred shift is (21 r4 - 20 r2)/128 of the residue shifts
+* after the offset-free A (r2) and the first carried A (r4). The weight is
+* the fitted slope of that shift over the auto-zero level of the three codes.
+let input_shift = (21*carried_residue - 20*flip_residue)/128
+let zero_spread = zero_level - mean(zero_level)
+let input_spread = input_shift - mean(input_shift)
+let weight = mean(zero_spread*input_spread)/mean(zero_spread*zero_spread)
+echo weight = $&weight
+
+* ---------------------------------------------------------------- code sweep
+dc vcode 0 31 1
+let shift = v(vout) - v(vcmf)
+let level = v(vtp) - v(vtn)
+let lsb_per_volt = weight/3.90625e-3
 let middle = (shift[15] + shift[16])/2
 let worst_step = 0
 let worst_tracking = 0
