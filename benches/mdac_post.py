@@ -11,130 +11,148 @@ FIRST_EDGE = 0.5e-6
 SHORT      = 0.5e-6        # S and F
 AMPLIFY    = 1e-6
 EARLY      = 2e-9
-MARGIN     = 0.005         # residue to region threshold
-NEIGHBOUR  = 0.01          # largest input step between compared histories
+FLIP       = 0.02          # flipped input to vin - Vcm
+MARGIN     = 0.005         # input to the edge of its level's range
+LIMIT      = 0.52          # largest residue
+REACH      = 0.48          # outermost residue of an outer region
+COVER      = 0.8           # share of a region's width
+POINTS     = 3
 
-# Frames of the deck in order: trim code label, vin - Vcm, the forced sub-DAC
-# level of each amplify phase (A, B, A, B) and the frame's use. In a history
-# frame the last transfer only measures the memory of the previous level.
+# Frames of the deck in order: trim code, vin - Vcm, the forced sub-DAC level
+# of each amplify phase (A, B, A, ...) and the phases whose transfer is not
+# fitted. A spare transfer only carries the residue on to the next one.
 FRAMES = (
-    ("centre", -0.370, (-1, -1, 0, 0), "fit"),
-    ("centre", -0.380, (-1, -1, 0, 0), "fit"),
-    ("centre", +0.369, (+1, +1, 0),    "history"),
-    ("centre", -0.440, (-1, -1),       "fit"),
-    ("centre", +0.450, (+1, +1),       "fit"),
-    ("centre", -0.230, (-1, 0),        "history"),
-    ("centre", +0.270, (+1, 0),        "history"),
-    ("p15",    -0.422, (-1, -1, 0, 0), "fit"),
-    ("p15",    -0.402, (-1, -1, 0, 0), "fit"),
-    ("p15",    -0.340, (-1, -1),       "fit"),
-    ("p15",    +0.400, (+1, +1),       "fit"),
-    ("p15",    +0.320, (+1, +1),       "fit"),
-    ("m16",    +0.400, (+1, +1, 0, 0), "fit"),
-    ("m16",    +0.420, (+1, +1, 0, 0), "fit"),
-    ("m16",    -0.340, (-1, -1),       "fit"),
-    ("m16",    +0.320, (+1, +1),       "fit"),
-    ("m16",    -0.450, (-1, -1),       "fit"),
+    ("centre", -0.4925, (-1, -1, -1, -1),  (2,)),
+    ("centre", -0.3250, (-1, -1, +1, +0),  (2,)),
+    ("centre", -0.1275, (-1, +1, +0),      (1,)),
+    ("centre", +0.1875, (+1, +0),          ()),
+    ("centre", +0.3100, (+1, +0),          ()),
+    ("centre", +0.3450, (+1, +1, +0),      ()),
+    ("centre", +0.4050, (+1, +1, +0),      ()),
+    ("centre", +0.4975, (+1, +1),          ()),
+    ("p15",    -0.4925, (-1, -1, -1, -1),  (2,)),
+    ("p15",    -0.3775, (-1, -1),          ()),
+    ("p15",    -0.1600, (-1, +1, +0, +0),  (1,)),
+    ("p15",    +0.0600, (+0, +0),          (0,)),
+    ("p15",    +0.1500, (+1,),             ()),
+    ("p15",    +0.3225, (+1, +1, +0, +0),  ()),
+    ("p15",    +0.3800, (+1, +1, +0),      ()),
+    ("p15",    +0.4750, (+1, +1),          ()),
+    ("p15",    +0.4850, (+1,),             ()),
+    ("m16",    -0.4975, (-1,),             ()),
+    ("m16",    -0.4750, (-1, -1),          ()),
+    ("m16",    -0.3800, (-1, -1, +0),      ()),
+    ("m16",    -0.3200, (-1, -1, +0),      ()),
+    ("m16",    -0.2950, (-1, +0),          ()),
+    ("m16",    -0.1900, (-1, +0),          ()),
+    ("m16",    +0.1525, (+1, -1, +0),      (1,)),
+    ("m16",    +0.3575, (+1, +1, -1, +0),  (2,)),
+    ("m16",    +0.4925, (+1, +1, +1, +1),  (2,)),
 )
+
 CODES      = ("centre", "p15", "m16")
 CAPACITORS = ("c1", "c2")
+WIDTH      = {-1: 0.375, 0: 0.25, 1: 0.375}
+
+# Inputs a sub-DAC level may take. A comparator offset of up to 125 mV leaves
+# a residue this far beyond its region, and the converter corrects it, so a
+# transfer that the offset of one mismatch sample pushes past a threshold is
+# still a point of its level's line.
+RANGE = {-1: (-LIMIT, 0.0), 0: (-0.25, 0.25), 1: (0.0, LIMIT)}
 
 
 class Transfer:
-    def __init__(self, code, index, previous, level, before, after, probe):
+    def __init__(self, code, index, previous, level, fitted, before, after):
         self.code = code
         self.capacitor = "c1" if index % 2 == 0 else "c2"
         self.index = index
         self.previous = previous
         self.level = level
+        self.fitted = fitted
         self.before = before
         self.after = after
-        self.probe = probe
 
     @property
     def history(self):
-        """Position in the frame and the previous sub-DAC level."""
-        return self.index, self.previous
-
-    @property
-    def offset(self):
-        """Departure from an exact doubling, in volts."""
-        return self.after - (2 * self.before - 0.5 * self.level)
+        """Kind of transfer and the previous sub-DAC level."""
+        return ("first", None) if self.index == 0 else ("carried", self.previous)
 
     def name(self):
-        return f"{self.capacitor} at code {self.code}"
+        return f"{self.capacitor} at code {self.code}, level {self.level:+d}"
 
 
-def transfers(times, residue):
+def transfers(times, residue, frames=None):
     """Every amplify phase of the deck as a Transfer."""
     found = []
     start = FIRST_EDGE
-    for code, vin, levels, use in FRAMES:
+    for code, vin, levels, spare in frames or FRAMES:
         start += 2 * SHORT
         before = measure.sample(times, residue, start - EARLY)
-        if abs(before - vin) > 0.02:
+        if abs(before - vin) > FLIP:
             raise measure.MeasureError(f"frame at {start:g} s flips to {before:+.4f} V, "
                                        f"not {vin:+.3f} V")
         for index, level in enumerate(levels):
             start += AMPLIFY
             after = measure.sample(times, residue, start - EARLY)
             previous = levels[index - 1] if index else None
-            probe = use == "history" and index == len(levels) - 1
-            found.append(Transfer(code, index, previous, level, before, after, probe))
+            found.append(Transfer(code, index, previous, level, index not in spare,
+                                  before, after))
             before = after
     return found
 
 
 def check_ranges(points):
     for point in points:
-        if measure.region(point.before) != point.level:
-            raise measure.MeasureError(f"{point.name()}: residue {point.before:+.4f} V "
-                                       f"lies outside region {point.level:+d}")
-        distance = abs(abs(point.before) - measure.THRESHOLD)
-        if distance < MARGIN:
-            raise measure.MeasureError(f"{point.name()}: residue {point.before:+.4f} V "
-                                       f"lies {1e3 * distance:.1f} mV from a threshold")
-        if abs(point.after) > 0.5:
+        low, high = RANGE[point.level]
+        if not low + MARGIN <= point.before <= high - MARGIN * (point.level == 0):
+            raise measure.MeasureError(f"{point.name()}: input {point.before:+.4f} V lies "
+                                       f"outside its level's range")
+        if abs(point.after) > LIMIT:
             raise measure.MeasureError(f"{point.name()}: residue {point.after:+.4f} V "
                                        f"lies beyond the reference")
 
 
+def check_region(chosen, name, level):
+    """One history, enough points, the width covered and the outer end reached."""
+    histories = {point.history for point in chosen}
+    if len(histories) > 1:
+        raise measure.MeasureError(f"{name}: region {level:+d} mixes histories "
+                                   f"{sorted(histories, key=str)}")
+    if len(chosen) < POINTS:
+        raise measure.MeasureError(f"{name}: region {level:+d} has {len(chosen)} points, "
+                                   f"{POINTS} are needed")
+    inputs = [point.before for point in chosen]
+    span = max(inputs) - min(inputs)
+    if span < COVER * WIDTH[level]:
+        raise measure.MeasureError(f"{name}: region {level:+d} spans {1e3 * span:.0f} mV "
+                                   f"of {1e3 * COVER * WIDTH[level]:.0f} mV")
+    # Where the offset keeps the output of an outer region off the
+    # reference, its input must reach the reference instead.
+    if level and not any(level * point.before >= REACH or level * point.after >= REACH
+                         for point in chosen):
+        raise measure.MeasureError(f"{name}: region {level:+d} reaches no residue "
+                                   f"beyond {level * REACH:+.2f} V")
+
+
 def doubling_errors(points):
-    """Figure of every code and capacitor, from the fitted transfers."""
+    """|G/2 - 1| in percent of every capacitor, code and level."""
     figures = {}
     for capacitor in CAPACITORS:
         for code in CODES:
-            chosen = [point for point in points
-                      if (point.code, point.capacitor) == (code, capacitor) and not point.probe]
-            # The op-amp's offset and the memory of the previous level move
-            # a carried transfer, so a region is fitted from one history.
             for level in (-1, 0, 1):
-                histories = {point.history for point in chosen if point.level == level}
-                if len(histories) != 1:
-                    raise measure.MeasureError(f"{capacitor} at code {code}: region {level:+d} "
-                                               f"mixes histories {sorted(histories, key=str)}")
-            pairs = [(point.before, point.after) for point in chosen]
-            figures[capacitor, code] = measure.doubling_error_pct(pairs)
+                chosen = [point for point in points if point.fitted
+                          and (point.capacitor, point.code, point.level)
+                          == (capacitor, code, level)]
+                check_region(chosen, f"{capacitor} at code {code}", level)
+                pairs = [(point.before, point.after) for point in chosen]
+                figures[capacitor, code, level] = 100 * abs(measure.slope(pairs) / 2 - 1)
     return figures
 
 
-def history_offsets(points):
-    """Largest change of offset with the previous level, per capacitor, in volts."""
-    worst = {}
-    for probe in (point for point in points if point.probe):
-        rivals = [point for point in points
-                  if (point.code, point.capacitor, point.index, point.level)
-                  == (probe.code, probe.capacitor, probe.index, probe.level)
-                  and point.previous != probe.previous]
-        if not rivals:
-            raise measure.MeasureError(f"{probe.name()}: no transfer to compare the history with")
-        rival = min(rivals, key=lambda point: abs(point.before - probe.before))
-        if abs(rival.before - probe.before) > NEIGHBOUR:
-            raise measure.MeasureError(f"{probe.name()}: history inputs {probe.before:+.4f} V "
-                                       f"and {rival.before:+.4f} V lie too far apart")
-        change = abs(probe.offset - rival.offset)
-        worst[probe.capacitor] = max(worst.get(probe.capacitor, 0.0), change)
-    return worst
+def worst(figures, capacitor):
+    """Largest figure of one capacitor and where it lies."""
+    return max((figure, code, level) for (name, code, level), figure in figures.items()
+               if name == capacitor)
 
 
 def main():
@@ -145,14 +163,11 @@ def main():
     check_ranges(points)
 
     figures = doubling_errors(points)
-    for (capacitor, code), figure in figures.items():
-        print(f"doubling_error_{capacitor}_{code}_pct = {figure:.5f}")
+    names = {-1: "low", 0: "mid", 1: "high"}
+    for (capacitor, code, level), figure in sorted(figures.items()):
+        print(f"doubling_error_{capacitor}_{code}_{names[level]}_pct = {figure:.5f}")
     for capacitor in CAPACITORS:
-        worst = max(figure for (name, _), figure in figures.items() if name == capacitor)
-        print(f"doubling_error_{capacitor}_pct = {worst:.5f}")
-
-    for capacitor, change in sorted(history_offsets(points).items()):
-        print(f"history_offset_{capacitor}_uv = {1e6 * change:.2f}")
+        print(f"doubling_error_{capacitor}_pct = {worst(figures, capacitor)[0]:.5f}")
 
 
 if __name__ == "__main__":
