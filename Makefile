@@ -121,10 +121,10 @@ crossings:
 
 # -----------------------------------------------------------------------------
 # Residue doubling error at the four corners with eight mismatch samples each,
-# outside CI: 32 runs of about 4 minutes
+# outside CI: 32 runs of about 5 minutes
 # -----------------------------------------------------------------------------
 
-MDAC_JOBS ?= 4
+MDAC_JOBS ?= 2
 
 mdac:
 	rm -rf $(BUILD)/mdac

@@ -11,8 +11,9 @@ mdac residue doubling error through C1 and C2
 .include $ROOT/benches/tb_core.spi
 * Leave chgtol at its default. At 1e-13 the charge that each phase edge
 * leaves on the summing node scatters by tens of microvolts from transfer to
-* transfer, which the fit reads as slope.
-.options klu reltol=1e-3 vntol=1e-7 abstol=1e-13
+* transfer, which the fit reads as slope. reltol 1e-3 moves a region by up to
+* 0.0065% against reltol 1e-5 with a 5 ns step, 5e-4 by 0.0024%.
+.options klu reltol=5e-4 vntol=1e-7 abstol=1e-13
 
 * ---------------------------------------------------------------- frames
 * Each frame is S and F of 0.5 us, then amplify phases of 1 us with their

@@ -42,6 +42,8 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 31. **C1's carried offset follows the previous sub-DAC level.** The C1 miss of item 25 comes from the pair of carried transfers in region 0, whose two transfers follow a B phase at level -1 and a B phase at level +1. Their offsets differ by 0.10 to 0.25 mV over the eight ff_hot samples, and over the 0.1 to 0.18 V between the points that difference reads as a slope error of up to 0.1%. With both transfers of that pair after the same B level, samples 1 and 2 read 0.029 and 0.026% for 0.096 and 0.062%, and C1's offset-free regions stay at 0.0025 to 0.030% (scratch decks of the mdac bench at ff_hot, schematic). C2's carried offset follows the previous A level by 0.01 to 0.04 mV. At the converter's input the effect is a few hundredths of an LSB, because a residue error after the first transfer counts half at the input and later ones less. The mdac bench now fits every region from transfers of one history, their place in the frame and the level before them, and refuses a region that mixes two. Three history frames at code 0 read the effect itself at inputs within 10 mV of each other, printed as history_offset_c1_uv and history_offset_c2_uv: 128 and 9.4 uV at tt, 12.1 and 0.5 uV at ss_cold, 32.7 and 4.2 uV at ss_hot and 155 and 12.8 uV at ff_hot without mismatch (make mdac plan, schematic).
 32. **Op-amp gain at the fast, hot corners.** The opamp bench gave 85.998 dB at ff_hot (code -16, 0.30 V out) and 84.90 dB at the crossing ff, 1.62 V, 125 C (code -16, 1.30 V out), against 86 dB. Printed operating points of a scratch copy showed two causes. At 0.30 V out the output NMOS XMO is within two Vdsat of the triode edge (0.15 V at ff_hot) and its output conductance triples. The first stage could not make up for it, because its NMOS cascode XMNCP had only 94 mV above its Vdsat of 0.19 V, with out1 held at the Vgs of XMO (0.63 V), and its conductance of 40 uS set the first stage's output resistance. Neither widening nor lengthening XMO helped (83.3 to 86.0 dB over twelve sizes at ff_hot), since any lower Vdsat of XMO also lowers out1, and neither did moving vbnc (76.6 to 86.0 dB). At 1.30 V out and 1.62 V the PMOS load XMOL was 92 mV above its Vdsat of 0.228 V. The cascodes XMNCP and XMNCN are now 96/1 um, and XMOL is 192/2 um on a reference of its own (XMBO, XMPO, 10 uA), six times XMPO as before, which lowers its Vdsat to about 0.16 V. The opamp bench then gives 88.66 dB at ff_hot, 91.32 dB at ss_hot, 95.94 dB at ss_cold and 96.32 dB at tt, and 88.04 dB at ff_hot_1v62, and the row gain_end_codes is judged at every corner. The sampling loop's margin is 65.43 deg at ss_cold and 60.71 deg at ss_cold_low_rc (61.06 deg before), settling 543.4 ns at ss_hot and power 0.763 mW at tt (signoff sim, no mismatch, schematic).
 
+32. **Doubling error read from a fifth of each region.** The worst C1 figure of the earlier plan, 0.0657% at ss_hot in sample 1 at code +15, was the slope between two inputs 80 mV apart in a region 375 mV wide, and no fitted point came within 50 mV of either reference, where the op-amp's gain is lowest. A pair that close reads tens of microvolts of offset scatter as slope. The bench now fits every sub-DAC region of each capacitor at trim codes 0, +15 and -16 from three points or more that span at least 80% of the region's width, and an outer region must reach a residue beyond 0.48 V at its input or output. mdac_post.py refuses a region that misses any of these. Only the first transfer of a frame can reach a reference at an end code whose offset pushes that region's output inward, so each code needs about 40 phases, 122 in all (26 frames, 96.5 us). A region's points share their kind (first or carried) and the previous sub-DAC level, but no longer their place in the frame: in the reference run at tt (reltol 1e-5, 5 ns step), points at the second and fourth transfer of a frame lie within 8 uV of their region's line, as do those of one place. The history frames of item 31 are gone. The offset of a carried transfer moves by about 8 mV between mismatch samples (ss_cold, samples 1 and 2, scratch deck), so each frame keeps its residues inside their level's range and within 0.515 V for 12 mV of offset, and a residue that the offset pushes up to 125 mV past a threshold still counts as a point of its level's line, as the converter corrects it. Without mismatch the reference runs give 0.0093% through C1 and 0.0044% through C2 at tt, and 0.0174% and 0.0076% at ss_hot (scratch copies of the deck, schematic).
+
 ## 2 Logic and simulation
 
 1. **Redirection inside .control.** In an ngspice `let` expression, `>` redirects the output to a file. Comparisons in control blocks use `gt` and `lt`.
