@@ -121,7 +121,7 @@ crossings:
 
 # -----------------------------------------------------------------------------
 # Residue doubling error at the four corners with eight mismatch samples each,
-# outside CI: 32 runs of about 5 minutes
+# outside CI: 32 runs of 4 to 9 minutes
 # -----------------------------------------------------------------------------
 
 MDAC_JOBS ?= 2

@@ -58,8 +58,8 @@ The figures below come from the sign-off run of commit f56841b, which gave every
 | power | at most 1 mW | 0.744 mW | tt | 0.256 mW | met |
 | bias_startup | at most 10 us | 0 us | every corner | 10 us | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | digital | | met |
-| doubling_error_c1 | at most 0.07% | 0.0657% | ss_hot, sample 1, code +15 (`make mdac`) | 0.0043% | met, outside the sign-off run |
-| doubling_error_c2 | at most 0.07% | 0.0196% | ff_hot, sample 7 (`make mdac`) | 0.050% | met, outside the sign-off run |
+| doubling_error_c1 | at most 0.07% | 0.0429% | ss_hot, sample 1, code +15, region -1 (`make mdac`, see below) | 0.027% | met where run, ss_cold not run, outside the sign-off run |
+| doubling_error_c2 | at most 0.07% | 0.0195% | tt, sample 3, code 0, region +1 (`make mdac`, see below) | 0.051% | met where run, ss_cold not run, outside the sign-off run |
 | dnl, missing_codes, sndr, model_agreement | see the specification | not measured | | | the model is not built |
 | logic_bench, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not measured | | | not built |
 
@@ -85,7 +85,7 @@ The eight inputs of the dc bench are four code centres and four points 0.15 LSB 
 
 One planted circuit fault runs in the sign-off run: tests/faults/ladder_unit_node.patch joins one resistor of a fine ladder unit to the wrong pair of nodes, and the row trim_levels fails under it (7.26 mV at tt in a run made by hand) and passes without it (faults check passed).
 
-`make mdac` runs the mdac bench outside the sign-off run (32 runs, section 6). It fits each sub-DAC region of each capacitor at trim codes 0, +15 and -16 from two transfers of one history, the same place in their frame after the same sub-DAC level, because a carried C1 transfer's offset follows the level of the B phase before it by up to about 0.16 mV (design notes, section 1 item 31). Over eight mismatch samples the worst figures through C1 are 0.034% at tt, 0.042% at ss_cold, 0.0657% at ss_hot (sample 1, code +15, region +1) and 0.031% at ff_hot, and through C2 0.016%, 0.018%, 0.019% and 0.0196% (`signoff sim sweeps/mdac.toml mdac`, tt and ss_cold on commit 588303c, ss_hot and ff_hot on commit f56841b, with the same circuits and bench). The bench also prints the change of a carried offset with the previous level: 117 to 138 uV through C1 and 4 to 12 uV through C2 at tt, 150 to 163 uV and 10 to 13 uV at ff_hot. The earlier plan, which fitted C1's region 0 from transfers after B phases at -1 and +1, read 0.061 to 0.096% through C1 at ff_hot.
+`make mdac` runs the mdac bench outside the sign-off run (32 runs, section 6). It fits each sub-DAC region of each capacitor at trim codes 0, +15 and -16 from three transfers or more of one history (the kind of transfer and the previous sub-DAC level) that span at least 80% of the region's width, and each outer region reaches a residue beyond 0.48 V (design notes, section 1 item 32). At tt over eight mismatch samples the worst figure through C1 is 0.0318% (sample 1, code +15, region -1) and through C2 0.0195% (sample 3, code 0, region +1), from `signoff sim sweeps/mdac.toml mdac` on commit f71624d, schematic. At ss_hot over two samples the worst figures are 0.0429% through C1 (sample 1, code +15, region -1) and 0.0116% through C2 (sample 1, code 0, region +1), and at ff_hot in sample 1 0.0297% and 0.0078%; ff_hot sample 2 and ss_cold were not run on this plan. The worst region, C1 at code +15 in region -1 at ss_hot in sample 1, reads 0.0465% in a scratch copy of the deck cut to the +15 frames at reltol 1e-5 with a 5 ns step, against 0.0429% in the bench. Without mismatch, scratch copies of the deck at reltol 1e-5 with a 5 ns step give 0.0093% (C1) and 0.0044% (C2) at tt and 0.0174% and 0.0076% at ss_hot. The earlier plan, which fitted each region from two transfers 20 to 80 mV apart, read up to 0.0657% through C1 at ss_hot.
 
 `make far-trim` runs the tester search at tt with every conversion's input moved by 11 LSB either way, so that the converter stands for a die that reads 11 LSB high or low, and then brackets the trimmed transition with three more conversions (run on commit 477656d). For +11 LSB the search set code -14 in five conversions and the transition lies +0.288 LSB (+-0.062) from the ideal; for -11 LSB it set code +13 and the transition lies -0.340 LSB (+-0.113) from it. Both end inside the trim range within half a step.
 
@@ -108,7 +108,7 @@ Longer runs are make targets whose results are recorded in section 4, and CI run
 |---|---|---|
 | `make reset-check` | reset and over-range on transistors at tt | about 6 min |
 | `make far-trim` | the tester search at tt for die offsets of +11 and -11 LSB, two sessions side by side | about 10 min |
-| `make mdac` | the mdac bench at the four corners with eight mismatch samples, through sweeps/mdac.toml | about 2.2 h |
+| `make mdac` | the mdac bench at the four corners with eight mismatch samples, through sweeps/mdac.toml | about 3 h |
 | `make crossings` | each block's shortest bench at the crossings that the locked corners miss, through crossings/crossings.toml (doc/crossings.md) | about 30 min |
 
 ## 6 Tools
@@ -133,9 +133,9 @@ The following table gives the cost of each bench in the sign-off run of commit f
 | ladder | 4, and 4 under the planted fault | 2 to 4 s | 0.2 min |
 | startup | 4 | 1 to 2 s | 0.1 min |
 | logic (Icarus) | 1 | under 5 s | 0.1 min |
-| mdac | 32 (8 samples), not in the sign-off run | 191 to 280 s CPU (`signoff sim`) | about 2.2 h, from `make mdac` |
+| mdac | 32 (8 samples), not in the sign-off run | 292 to 347 s CPU at tt, 253 to 266 s at ss_hot, 514 s at ff_hot (`signoff sim`) | about 3 h, from `make mdac` |
 | model, flow | 16 and 1 | not built | |
 
-The mdac bench costs about 250 s a run against the 120 s that would let its 32 runs join the sign-off run, so it runs from `make mdac` and not in CI, and that cost and the settle bench's 97 to 135 s against 90 s stand in signoff/pending.
+The mdac bench costs 253 to 514 s a run against the 180 s that would let its 32 runs join the sign-off run, so it runs from `make mdac` and not in CI, and that cost and the settle bench's 97 to 135 s against 90 s stand in signoff/pending.
 
 The whole `bash .ci/run` on a fresh clone of commit f56841b with an empty HOME, with a copy of the shared folder beside it as in CI, took 1573 s of wall time (26.2 minutes) and 187.0 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores with nothing else running, exit 0, SIGNOFF OPEN. The same run of commit 477656d, whose circuits, benches and session are those of f56841b, took 1453 s and 150.9 CPU-minutes while two mdac runs shared the machine, with every figure equal, so the CPU time of the same work varies by about a fifth on this machine. The README, the design notes and signoff/pending, which changed after the run of f56841b, are the only differences from the tree that was timed. A second fresh-clone run of commit 365fdbe, which differs from f56841b only in this README and the reasons in signoff/pending, again with nothing else running, gave every figure equal but took 1931 s (32.2 minutes) and 225.9 CPU-minutes, with every bench 17 to 33% slower; this breaks the budget of 30 minutes and 200 CPU-minutes and stands in signoff/pending as ci_time. On 2 cores the run should take about 95 to 115 minutes, counted from the CPU time of the two runs; a 2-core run was not made.
