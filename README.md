@@ -85,7 +85,7 @@ The eight inputs of the dc bench are four code centres and four points 0.15 LSB 
 
 One planted circuit fault runs in the sign-off run: tests/faults/ladder_unit_node.patch joins one resistor of a fine ladder unit to the wrong pair of nodes, and the row trim_levels fails under it (7.26 mV at tt in a run made by hand) and passes without it (faults check passed).
 
-`make mdac` runs the mdac bench outside the sign-off run (32 runs, section 6). It fits each sub-DAC region of each capacitor at trim codes 0, +15 and -16 from three transfers or more of one history (the kind of transfer and the previous sub-DAC level) that span at least 80% of the region's width, and each outer region reaches a residue beyond 0.48 V (design notes, section 1 item 32). At tt over eight mismatch samples the worst figure through C1 is 0.0318% (sample 1, code +15, region -1) and through C2 0.0195% (sample 3, code 0, region +1), from `signoff sim sweeps/mdac.toml mdac` on commit f71624d, schematic. At ss_hot over two samples the worst figures are 0.0429% through C1 (sample 1, code +15, region -1) and 0.0116% through C2 (sample 1, code 0, region +1), and at ff_hot in sample 1 0.0297% and 0.0078%; ff_hot sample 2 and ss_cold were not run on this plan. The worst region, C1 at code +15 in region -1 at ss_hot in sample 1, reads 0.0465% in a scratch copy of the deck cut to the +15 frames at reltol 1e-5 with a 5 ns step, against 0.0429% in the bench. Without mismatch, scratch copies of the deck at reltol 1e-5 with a 5 ns step give 0.0093% (C1) and 0.0044% (C2) at tt and 0.0174% and 0.0076% at ss_hot. The earlier plan, which fitted each region from two transfers 20 to 80 mV apart, read up to 0.0657% through C1 at ss_hot.
+`make mdac` runs the mdac bench outside the sign-off run (32 runs, section 6). It fits each sub-DAC region of each capacitor at trim codes 0, +15 and -16 from three transfers or more of one history (the kind of transfer and the previous sub-DAC level) that span at least 80% of the region's width, and each outer region reaches a residue beyond 0.48 V (design notes, section 1 item 32). At tt over eight mismatch samples the worst figure through C1 is 0.0318% (sample 1, code +15, region -1) and through C2 0.0195% (sample 3, code 0, region +1), from `signoff sim sweeps/mdac.toml mdac` on commit f71624d, schematic. At ss_hot over two samples the worst figures are 0.0429% through C1 (sample 1, code +15, region -1) and 0.0116% through C2 (sample 1, code 0, region +1), and at ff_hot over two samples 0.0297% (sample 1) and 0.0187% (sample 2); ss_cold was not run on this plan. The worst region, C1 at code +15 in region -1 at ss_hot in sample 1, reads 0.0465% in a scratch copy of the deck cut to the +15 frames at reltol 1e-5 with a 5 ns step, against 0.0429% in the bench. Without mismatch, scratch copies of the deck at reltol 1e-5 with a 5 ns step give 0.0093% (C1) and 0.0044% (C2) at tt and 0.0174% and 0.0076% at ss_hot. The earlier plan, which fitted each region from two transfers 20 to 80 mV apart, read up to 0.0657% through C1 at ss_hot.
 
 `make far-trim` runs the tester search at tt with every conversion's input moved by 11 LSB either way, so that the converter stands for a die that reads 11 LSB high or low, and then brackets the trimmed transition with three more conversions (run on commit 477656d). For +11 LSB the search set code -14 in five conversions and the transition lies +0.288 LSB (+-0.062) from the ideal; for -11 LSB it set code +13 and the transition lies -0.340 LSB (+-0.113) from it. Both end inside the trim range within half a step.
 
@@ -133,7 +133,7 @@ The following table gives the cost of each bench in the sign-off run of commit f
 | ladder | 4, and 4 under the planted fault | 2 to 4 s | 0.2 min |
 | startup | 4 | 1 to 2 s | 0.1 min |
 | logic (Icarus) | 1 | under 5 s | 0.1 min |
-| mdac | 32 (8 samples), not in the sign-off run | 292 to 347 s CPU at tt, 253 to 266 s at ss_hot, 514 s at ff_hot (`signoff sim`) | about 3 h, from `make mdac` |
+| mdac | 32 (8 samples), not in the sign-off run | 292 to 347 s CPU at tt, 253 to 266 s at ss_hot, 372 to 514 s at ff_hot (`signoff sim`) | about 3 h, from `make mdac` |
 | model, flow | 16 and 1 | not built | |
 
 The mdac bench costs 253 to 514 s a run against the 180 s that would let its 32 runs join the sign-off run, so it runs from `make mdac` and not in CI, and that cost and the settle bench's 97 to 135 s against 90 s stand in signoff/pending.

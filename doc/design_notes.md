@@ -76,7 +76,7 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 5. **Integration settings that break conversions.** Three settings cut the CPU time of a conversion and were measured against the default (Gear, reltol 1e-3, chgtol 1e-14, largest step 10 ns) with `tools/convert.py` at tt. The trapezoidal rule cost 37.6 s against 41.8 s but changed the digits of the second conversion at 0.9 V (D1 from +1 to 0), so the latch problem of item 2 is not gone. A charge tolerance of 1e-13 C cost 23.1 s and moved the last residue at 0.9 V by 1.9 mV, but at 0.342 V it gave code 12 for the ideal 10 with a last residue of -796 mV, where the default gives code 10 and -7.4 mV (digit 5 became +1 for -1). 3e-13 C cost 14.0 s and moved the last residue by 11 mV. A largest step of 20 ns or 40 ns with chgtol 1e-13 gave codes 154 and 55 for 153. None of these is used. The break at 0.342 V was traced in a scratch deck that saved the high comparator's nodes: in the gap after the rising edge at 9.5 us both comparators decided correctly (vout 255 mV below th_hi), and 19.4 ns into the strobe, as the next phase's switches closed, the fully regenerated StrongARM latch went from oa 1.80 V, ob 0 V to oa 0.6 V, ob 1.5 V in a single step of 0.55 ns and stayed there. A latched StrongARM holds no current and cannot be turned over by a few millivolts at its inputs, so this is the integration step jumping between the latch's two solutions, as the trapezoidal rule did in item 2, not a weakness of the comparator. With the default tolerance the steps at that instant stay small enough. A log of every attempted time point showed how it happens: a step of 2.4 ns that crossed the strobe's fall was rejected, and the retry of 0.55 ns, about ten times the latch's regeneration time, started Newton from the rejected attempt's node voltages, in which the comparators were in reset, and converged on the other state. 5e-14 C still gave code 154 for 153 at 0.9 V. A scratch testbench with a breakpoint source 0.8 ns before each strobe fall kept every code at 0.342, 0.9 and 1.26 V with chgtol 1e-13 and cost 20 to 21 s a conversion, with last residues within 2 to 3.3 mV of the default. The breakpoint time is fixed to the tt strobe, which moves with the gap delay at other corners, and the cost is still above the 15 s budget, so it is not in the benches.
 6. **Settle bench cost.** The settle bench must hold a rising and a falling 0.5 V step and the kick of a sampling capacitor at three trim codes within 90 s of CPU. Six frames of S F A B at 1 us a phase (24.5 us) cost 125 s at tt with reltol 1e-4, and 88 s at reltol 3e-4, where the settling time at code +15 moved from 432 to 500 ns, so that tolerance is too loose for a 0.1 mV window. The bench now runs S and F at 0.5 us, leaves B out of the falling-step frames (15.5 us in all), uses KLU and a largest step of 20 ns: 90 s at tt, with every figure within 5 ns of the same deck at a 10 ns step (103 s) and a 5 ns step (99 s).
 7. **Conversion cost after the repairs.** The clock generator's RC delays switched on both clock edges and cost about 45% of a conversion. With the sequencer model's delay at 0.5 ns the old generator cost 82.0 s a conversion at tt (scratch copy, loaded machine), against 38.2 s with 5 ns. The retimed generator, whose delays start on the rising edge alone, was tried in three forms with `make` at tt, each giving code 153 for 0.9 V: selects changing at the strobe's start (48.6 s), the same with a 5 ns model delay (40.5 s), and selects changing after the strobe (47.3 s), which is the committed one. With the repaired op-amp, the split trim tree and the comparators' idle clear added, the second conversion of `make` costs 58.9 s on an idle machine, and 46.9 s in a scratch copy whose sequencer model has 5 ns of delay. The 0.5 ns model delay thus costs about 12 s a conversion, and the new clock generator, op-amp, ladder and idle clear together about 9 s against the first converter at 5 ns (38.2 s). The budget of 20 s is not met and stands in signoff/pending; the sign-off run still fits its time (README, section 6).
-8. **mdac bench cost.** The bench needs two points of one kind of transfer in each sub-DAC region of each capacitor at three trim codes, because only a frame's first A transfer is free of the op-amp offset: twelve frames and 61 phases, 48.55 us. Its cost follows the phases, about 400 time points each, most within 50 ns after each clock edge. At reltol 2e-4 it costs 206 to 271 s a run under load (179 s at tt with two runs at a time), within 0.0024% of a run at reltol 1e-5 with a 5 ns step (491 s). reltol 1e-4 cost 199 s, 3e-4 cost 159 s at the bound of 0.003%, 1e-4 with trtol 25 cost 132 s with figures 0.0042% off, and Gear cost 283 s. The 32 runs would take about 2 CPU-hours, so the bench runs from `make mdac` outside the sign-off run. A profile of that deck at tt (169.7 s, 123,111 Newton iterations) gave 307 accepted and 107 rejected points a phase, the rejections set by the truncation error and not by Newton, and the points spread over the clock edge, the strobe, the forced levels and the switches closing. Moving the deck's select, input and trim changes onto the clock's own corners saved 4% of the points, and a step limit of 100 ns instead of 20 ns saved a few percent more with the figures within 0.00014%. With matched histories (section 1 item 31) the plan grew to 17 frames and 85 phases (64.5 us). Against a run of that plan at reltol 1e-5 with a 5 ns step (504 s at tt), reltol 2e-4 agrees region by region within 0.0013% at tt and 0.0015% at ff_hot and within 0.0044% at ss_hot in one region (0.0027% in the printed figures), at about 250 s a run and 150,000 to 162,000 iterations. reltol 3e-4 was 0.0044% off at tt, reltol 5e-4 0.0096% in one region at ff_hot while the printed worst agreed within 0.0012%, and chgtol 1e-13 with reltol 1e-4 (120 s) moved every carried offset by 0.15 to 0.45 mV and one C2 region by 0.023%. The 32 runs take about 2.2 CPU-hours, against the sign-off run's 200 CPU-minutes in all, so the bench stays in `make mdac`. The whole-region plan of section 1 item 32 holds 122 phases (96.5 us), because a search over frames of one to four transfers, with the residues kept in range for 12 mV of offset, found no plan of fewer than about 40 phases for any trim code. Without mismatch it costs 169 s at tt and 131 s at ss_hot at reltol 1e-3, but its regions then lie up to 0.0065% from a run at reltol 1e-5 with a 5 ns step at tt (C1, region 0, code 0) and 0.0032% at ss_hot. reltol 5e-4 agrees within 0.0024% at tt and costs 291 s there. In a short deck of three frames reltol 2e-3 moved one residue at code -16 by 38 mV and trtol 20 moved residues by 3 to 40 mV, so neither is tried on the bench. The bench runs at reltol 5e-4 and costs 253 to 347 s a run at tt and ss_hot and 514 s at ff_hot (signoff sim, commit f71624d), above the 240 s that the sign-off run can hold, so it stays in `make mdac`.
+8. **mdac bench cost.** The bench needs two points of one kind of transfer in each sub-DAC region of each capacitor at three trim codes, because only a frame's first A transfer is free of the op-amp offset: twelve frames and 61 phases, 48.55 us. Its cost follows the phases, about 400 time points each, most within 50 ns after each clock edge. At reltol 2e-4 it costs 206 to 271 s a run under load (179 s at tt with two runs at a time), within 0.0024% of a run at reltol 1e-5 with a 5 ns step (491 s). reltol 1e-4 cost 199 s, 3e-4 cost 159 s at the bound of 0.003%, 1e-4 with trtol 25 cost 132 s with figures 0.0042% off, and Gear cost 283 s. The 32 runs would take about 2 CPU-hours, so the bench runs from `make mdac` outside the sign-off run. A profile of that deck at tt (169.7 s, 123,111 Newton iterations) gave 307 accepted and 107 rejected points a phase, the rejections set by the truncation error and not by Newton, and the points spread over the clock edge, the strobe, the forced levels and the switches closing. Moving the deck's select, input and trim changes onto the clock's own corners saved 4% of the points, and a step limit of 100 ns instead of 20 ns saved a few percent more with the figures within 0.00014%. With matched histories (section 1 item 31) the plan grew to 17 frames and 85 phases (64.5 us). Against a run of that plan at reltol 1e-5 with a 5 ns step (504 s at tt), reltol 2e-4 agrees region by region within 0.0013% at tt and 0.0015% at ff_hot and within 0.0044% at ss_hot in one region (0.0027% in the printed figures), at about 250 s a run and 150,000 to 162,000 iterations. reltol 3e-4 was 0.0044% off at tt, reltol 5e-4 0.0096% in one region at ff_hot while the printed worst agreed within 0.0012%, and chgtol 1e-13 with reltol 1e-4 (120 s) moved every carried offset by 0.15 to 0.45 mV and one C2 region by 0.023%. The 32 runs take about 2.2 CPU-hours, against the sign-off run's 200 CPU-minutes in all, so the bench stays in `make mdac`. The whole-region plan of section 1 item 32 holds 122 phases (96.5 us), because a search over frames of one to four transfers, with the residues kept in range for 12 mV of offset, found no plan of fewer than about 40 phases for any trim code. Without mismatch it costs 169 s at tt and 131 s at ss_hot at reltol 1e-3, but its regions then lie up to 0.0065% from a run at reltol 1e-5 with a 5 ns step at tt (C1, region 0, code 0) and 0.0032% at ss_hot. reltol 5e-4 agrees within 0.0024% at tt and costs 291 s there. In a short deck of three frames reltol 2e-3 moved one residue at code -16 by 38 mV and trtol 20 moved residues by 3 to 40 mV, so neither is tried on the bench. The bench runs at reltol 5e-4 and costs 253 to 347 s a run at tt and ss_hot and 372 to 514 s at ff_hot (signoff sim, commit f71624d), above the 240 s that the sign-off run can hold, so it stays in `make mdac`.
 9. **Truncation tolerance with XSPICE devices.** ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, so the d_cosim sequencer holds every step of the converter to a seventh of the usual truncation error; `.options trtol` does not change it, the control variable xtrtol does. xtrtol 3 with a largest step of 20 ns (without one, ngspice limits the step to tstep, 10 ns) cut a conversion at tt from 27,382 to 21,038 Newton iterations, with every code and digit of 0.342, 0.9, 1.26, 0.614063 and 0.749609 V unchanged at tt, ss_cold and ff_hot and the last residues within 1.3 mV, and a clock cycle took about 350 accepted time points against 555. In the sign-off run of a fresh clone with these settings, the trim search of ff_hot sample 3 converted at trim code -4 to a last residue of -795 mV and code 128 instead of 125, stopped on code -4 and left the trimmed offset at -3.30 LSB. The same session with trtol 1 and no step limit gives 125 there, so both settings are withdrawn and the conversion keeps its earlier cost. xtrtol 5 and 7 had already changed a late digit at 1.26 V, and without the comparator change of section 1 item 24 xtrtol 7 gave codes 151, 64 and 160 for 153, 10 and 153. The cause was a comparator decision turned over after its tail cut-off (section 1 item 29). With the keep nodes of that item, xtrtol 3 and a 20 ns step limit are used again: the codes and digits of the five inputs are unchanged at tt, ss_cold and ff_hot with last residues within 0.92 mV, the ff_hot sample 3 search ends on trim code 0 as with trtol 1, `make reset-check` passes 11 of 11, and the second conversion of `make` took 35.3 s against 45.0 s for the earlier tree run beside it (22% less, two runs on a lightly loaded machine), about 29 s on the scale of the 37.1 s measured before. Looser settings were measured on the same five inputs with the new comparator against the earlier tree at its defaults. xtrtol 5 (31% fewer Newton iterations) and xtrtol 7 (41% fewer) keep every code but move the last residue by up to 2.06 mV at tt and 6.9 mV at ff_hot. xtrtol 3 with reltol 2e-3 moves it by 2.72 mV at tt. xtrtol 3 with chgtol 1e-13 (54% fewer) gives code 55 for 80 at 0.614063 V, because one 0.94 ns step across the strobe's fall, the tail's cut-off, the reset and the precharge of the keep nodes left both SR latches in their other state. None of these is used.
 10. **Step limit of the clock generator bench.** A largest step of 2 ns in the clockgen bench, whose `tran 0.2n` limits the step to 0.2 ns, cut its CPU at tt from 91.9 to 16.2 s, but the transitions that no source breakpoint marks were stepped over: the rise time of az read 1.68 ns for 0.39 ns, its fall time was not found, break-before-make read 3.77 ns for 4 ns and retime_level 0.575 V for 0.223 V. The bench keeps its 0.2 ns step, and so does the comparator bench.
 11. **Profile of a conversion by substitution.** Each block of the converter was replaced in turn by an ideal stand-in in a scratch copy of the `make` deck (tt, 1.8 V, 27 C, trim code 0, 0.9 V, a 22.5 us transient holding reset and two conversions, run in batch ngspice with the committed session's settings). Every stand-in kept code 153 in both conversions. The variants of one group ran side by side with a copy of the unchanged deck, because the CPU time of one and the same deck varied from 99.8 to 139.6 s between runs at other times on this machine. The following table gives each block's share as the CPU saved against the unchanged deck of its group (105.2 s and 108.0 s), with the Newton iterations of the transient (48,660 unchanged), which do not depend on the machine.
