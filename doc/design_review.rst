@@ -18,7 +18,8 @@ from the first runs of the whole converter in CI. No case of those reviews was
 simulated at the time.
 
 The fourth review read the first converter on transistors as netlists and
-waveforms at every corner and found R18 to R28.
+waveforms at every corner and found R18 to R28. The fifth review read the
+repaired converter with its mismatch benches and found R29 to R35.
 
 The sign-off run now holds the dc, trim and mdac benches, the settle, loop,
 trimdac, opamp, ladder, comparator, clockgen and startup benches at every
@@ -321,3 +322,53 @@ that now covers each case, or the step that brings it.
        search and restores the trim pins.
      - Unit tests of the procedure assert the abort for spreads of 3 to 7
        codes and the vote for 1 and 2 (``make test-unit``, run in CI).
+   * - R29
+     - The trimdac bench scaled its sweep by an assumed 63/128 while the
+       measured weight is 0.497 to 0.500, so trim_step read 0.795 LSB for
+       about 0.805 LSB.
+     - high
+     - The trimdac bench measures the weight in its own core transient and
+       scales by it; trim_levels holds 6.248 mV. The re-centred string and
+       larger pairs are not taken yet (design notes, section 1 item 35).
+     - trimdac at every corner with four samples. trim_step is missed
+       (0.806 LSB) and stands in signoff/pending with three attempts.
+   * - R30
+     - The doubling error was fitted on a fifth of each region.
+     - high
+     - Every region is fitted from three points or more over 80% of its
+       width, reaching 0.48 V where it can, with one history a region.
+     - ``make mdac`` at tt with eight samples and at ss_hot and ff_hot with
+       two; unit tests of the fit in CI.
+   * - R31
+     - 85.998 dB at ff_hot and 84.9 dB at ff, 1.62 V, 125 C, where the gain
+       row did not run.
+     - high
+     - Wider NMOS cascodes and the output load on its own reference.
+     - gain_end_codes at every corner (88.66 dB at ff_hot), and 88.04 dB at
+       the crossing.
+   * - R32
+     - The auto-zero PMOS leaks 1.2 nA into the summing node at ff, 1.62 V,
+       125 C, and settling there is 988 ns.
+     - high
+     - Not fixed. A long switch with a dummy leaked 26 pA but lowered the
+       offset weight (design notes, section 1 item 35).
+     - crossing_settling stands in signoff/pending.
+   * - R33
+     - The doubling rows are not judged in CI.
+     - high
+     - Not fixed. The whole-region plan costs 253 to 514 s a run.
+     - doubling_error_c1, doubling_error_c2 and mdac_cost in
+       signoff/pending.
+   * - R34
+     - One conversion costs about 34 s idle and 45 s in a loaded run.
+     - high (for CI)
+     - Profiled by substitution: clock generator 45%, comparators 31%,
+       ladder 20%, sub-DAC 15%, op-amp 8%. No cut made yet.
+     - Design notes, section 3 item 11; cpu_per_conversion in
+       signoff/pending.
+   * - R35
+     - The vcm filter's recovery sets the worst settling at ss_hot.
+     - medium
+     - A 15 pF filter at the same time constant settled in 501.4 ns at
+       ss_hot but is not taken yet; the falling-edge glitch is not traced.
+     - The settle bench at every corner (543.4 ns at ss_hot).

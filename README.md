@@ -52,7 +52,7 @@ The figures below come from the sign-off run of commit f56841b, which gave every
 | offset_trimmed | within +-1.5 LSB | +0.339 LSB | tt, sample 2 | 1.161 LSB | met |
 | offset_untrimmed | reported | -0.919 to +0.305 LSB | 16 runs | | reported |
 | trim_range | at least 12 LSB | 12.000 LSB | ss_cold, sample 3 | 0.0003 LSB | met |
-| trim_step | at most 0.8 LSB | 0.795 LSB | ss_cold, sample 1 | 0.005 LSB | met, but see the trim factor below |
+| trim_step | at most 0.8 LSB | 0.806 LSB | ss_cold, sample 2 | -0.006 LSB | missed at the measured weight, in signoff/pending |
 | conversion_tt | at most 2 LSB | 1 LSB | tt | 1 LSB | met |
 | conversion | at most 2 LSB | 1 LSB | every corner | 1 LSB | met |
 | power | at most 1 mW | 0.744 mW | tt | 0.256 mW | met |
@@ -74,14 +74,16 @@ The configuration adds rows of its own for the repairs of the design review (doc
 | break_before_make | clockgen.bbm_min_ns | at least 1 ns | 4.01 ns | tt |
 | retime_level | clockgen.retime_error_v | at most 0.3 V | 0.197 V | tt |
 | c1x_gap | clockgen.c1x_gap_v | at most 0.3 V | 0.100 V | ff_hot |
-| gain_end_codes | opamp.gain_min_db | at least 86 dB at ss_hot | 90.0 dB | ss_hot, 0.3 to 1.3 V, codes 0, +15 and -16 |
-| trim_levels | ladder.step_max_mv | at most 6.35 mV | 6.245 mV | ss_hot |
+| gain_end_codes | opamp.gain_min_db | at least 86 dB | 88.66 dB | ff_hot, 0.3 to 1.3 V, codes 0, +15 and -16 |
+| trim_levels | ladder.step_max_mv | at most 6.248 mV | 6.245 mV | ss_hot |
 
 At ff_hot, outside its row, the opamp bench gives 86.0 dB (85.998 dB). The settle bench holds a rising and a falling 0.5 V step and the kick of C1 joining vout from VRL at trim codes 0, +15 and -16. Several of its figures read 500 to 501 ns because the clock's falling edge in mid-phase couples a glitch of about 0.15 mV for 0.2 ns into vout, which the 0.1 mV window counts.
 
 The trim bench runs the tester search at 1.8 V and 27 C on each corner's process with four mismatch samples, then converts once at the centre code at the corner's supply and temperature and brackets the trimmed mid-scale transition with three more conversions, 8 conversions at tt and 9 elsewhere. The search set code -1 in four runs, 0 in eight and +1 in the four runs of sample 2, and every trimmed transition lies within -0.202 to +0.339 LSB of the ideal. The bench also divides the shift of the input-referred offset between trim code 0 and code +8 or -8 by the shift of the op-amp's auto-zero level: 0.4977 to 0.4994 over the 16 runs, 1.1 to 1.5% above the 63/128 by which the trimdac bench scales its sweep (design notes, section 1 item 23). The trimdac figures therefore read about 1% low, and the mean step over eight codes from the conversions reaches 0.8027 LSB in sample 1 at ff_hot's process; this stands in signoff/pending as trim_factor.
 
 The eight inputs of the dc bench are four code centres and four points 0.15 LSB from a transition, two on each side. In each dc run the tester search set trim code -1 in five conversions, and the eight inputs then converted within 1 LSB of the ideal algorithm at every corner. Every open row stands in signoff/pending with its reason.
+
+The op-amp's wider cascodes and separate output-load reference, the trimdac bench's measured weight and the whole-region mdac fit came after the sign-off run above. Their figures come from `signoff sim` on the schematic at every corner: trim (four samples) gave trimmed offsets of -0.263 to +0.128 LSB, dc 1 LSB, settle 543.4 ns at ss_hot, loop 65.4 deg at ss_cold, opamp 88.66 dB at ff_hot, and trimdac (four samples) a largest step of 0.806 LSB at the measured weight. The whole `bash .ci/run` was not timed again on a fresh clone for this tree. The trimdac bench now costs about 60 s a run (16 runs).
 
 One planted circuit fault runs in the sign-off run: tests/faults/ladder_unit_node.patch joins one resistor of a fine ladder unit to the wrong pair of nodes, and the row trim_levels fails under it (7.26 mV at tt in a run made by hand) and passes without it (faults check passed).
 

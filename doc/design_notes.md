@@ -40,9 +40,11 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 29. **Comparator decision turned over after the tail cut-off.** With ngspice's truncation tolerance at 3 and a 20 ns step limit (section 3 item 9), the trim search of ff_hot sample 3 converted at trim code -4 to code 128 instead of 125. D2 was wrong: the upper comparator decided correctly 5.7 ns into the strobe with vout 140.6 mV below th_hi, its tail cut off, and its n side (da, db, tail, tsrc, ob) floating at 0.246 V. About 11 ns into the strobe one step of 0.57 ns came back with oa at 0.85 V and ob at 1.07 V, which reopened the tail through the NOR of item 24, and the latch settled in its other state while the strobe was still high. oa's charge can drain into the floating tail nodes, so the cut-off latch still had two solutions. The SR latch now follows two keep nodes, which the reset precharges and which sa or sb can discharge only while the other one is still high, so only the first decision of a strobe reaches q (10 MOS more in each comparator). With the same settings that search now converts at code -4 to 125 with the digits of trtol 1 and the last residue within 0.1 mV, and ends on trim code 0 as with trtol 1 (scratch session of ff process, low passives, 1.8 V, 27 C, mismatch sample 3). The comparator bench at tt, ss_cold and ff_hot keeps its offsets within 0.001 mV; the decision at 1 mV takes up to 0.07 ns longer, the supply rises from 1.92 to 2.19 uA at tt, and the kickback on 20 kOhm is 378 mV at tt (403 mV before).
 30. **Settle bench levels changed before the last switch opened.** The settle bench changed its forced sub-DAC levels 3 ns after the clock edge, before the ended phase's sub-DAC switch opens at ss_hot (about 4.5 ns), as the mdac bench once did (section 2 item 18). In the kick frame this moved C1's bottom plate off VRL before it started sampling, which made the kick smaller than the one the bench means to apply. With the levels changed 10 ns after the edge, the settling time at ss_hot is 548.7 ns (kick at code +15) for 534 ns before (step at code +15); ss_cold gives 501.1 ns, tt 381.4 ns and ff_hot 500.8 ns (signoff sim settle, schematic, commit b9745d3).
 31. **C1's carried offset follows the previous sub-DAC level.** The C1 miss of item 25 comes from the pair of carried transfers in region 0, whose two transfers follow a B phase at level -1 and a B phase at level +1. Their offsets differ by 0.10 to 0.25 mV over the eight ff_hot samples, and over the 0.1 to 0.18 V between the points that difference reads as a slope error of up to 0.1%. With both transfers of that pair after the same B level, samples 1 and 2 read 0.029 and 0.026% for 0.096 and 0.062%, and C1's offset-free regions stay at 0.0025 to 0.030% (scratch decks of the mdac bench at ff_hot, schematic). C2's carried offset follows the previous A level by 0.01 to 0.04 mV. At the converter's input the effect is a few hundredths of an LSB, because a residue error after the first transfer counts half at the input and later ones less. The mdac bench now fits every region from transfers of one history, their place in the frame and the level before them, and refuses a region that mixes two. Three history frames at code 0 read the effect itself at inputs within 10 mV of each other, printed as history_offset_c1_uv and history_offset_c2_uv: 128 and 9.4 uV at tt, 12.1 and 0.5 uV at ss_cold, 32.7 and 4.2 uV at ss_hot and 155 and 12.8 uV at ff_hot without mismatch (make mdac plan, schematic).
-32. **Op-amp gain at the fast, hot corners.** The opamp bench gave 85.998 dB at ff_hot (code -16, 0.30 V out) and 84.90 dB at the crossing ff, 1.62 V, 125 C (code -16, 1.30 V out), against 86 dB. Printed operating points of a scratch copy showed two causes. At 0.30 V out the output NMOS XMO is within two Vdsat of the triode edge (0.15 V at ff_hot) and its output conductance triples. The first stage could not make up for it, because its NMOS cascode XMNCP had only 94 mV above its Vdsat of 0.19 V, with out1 held at the Vgs of XMO (0.63 V), and its conductance of 40 uS set the first stage's output resistance. Neither widening nor lengthening XMO helped (83.3 to 86.0 dB over twelve sizes at ff_hot), since any lower Vdsat of XMO also lowers out1, and neither did moving vbnc (76.6 to 86.0 dB). At 1.30 V out and 1.62 V the PMOS load XMOL was 92 mV above its Vdsat of 0.228 V. The cascodes XMNCP and XMNCN are now 96/1 um, and XMOL is 192/2 um on a reference of its own (XMBO, XMPO, 10 uA), six times XMPO as before, which lowers its Vdsat to about 0.16 V. The opamp bench then gives 88.66 dB at ff_hot, 91.32 dB at ss_hot, 95.94 dB at ss_cold and 96.32 dB at tt, and 88.04 dB at ff_hot_1v62, and the row gain_end_codes is judged at every corner. The sampling loop's margin is 65.43 deg at ss_cold and 60.71 deg at ss_cold_low_rc (61.06 deg before), settling 543.4 ns at ss_hot and power 0.763 mW at tt (signoff sim, no mismatch, schematic).
 
 32. **Doubling error read from a fifth of each region.** The worst C1 figure of the earlier plan, 0.0657% at ss_hot in sample 1 at code +15, was the slope between two inputs 80 mV apart in a region 375 mV wide, and no fitted point came within 50 mV of either reference, where the op-amp's gain is lowest. A pair that close reads tens of microvolts of offset scatter as slope. The bench now fits every sub-DAC region of each capacitor at trim codes 0, +15 and -16 from three points or more that span at least 80% of the region's width, and an outer region must reach a residue beyond 0.48 V at its input or output. mdac_post.py refuses a region that misses any of these. Only the first transfer of a frame can reach a reference at an end code whose offset pushes that region's output inward, so each code needs about 40 phases, 122 in all (26 frames, 96.5 us). A region's points share their kind (first or carried) and the previous sub-DAC level, but no longer their place in the frame: in the reference run at tt (reltol 1e-5, 5 ns step), points at the second and fourth transfer of a frame lie within 8 uV of their region's line, as do those of one place. The history frames of item 31 are gone. The offset of a carried transfer moves by about 8 mV between mismatch samples (ss_cold, samples 1 and 2, scratch deck), so each frame keeps its residues inside their level's range and within 0.515 V for 12 mV of offset, and a residue that the offset pushes up to 125 mV past a threshold still counts as a point of its level's line, as the converter corrects it. Without mismatch the reference runs give 0.0093% through C1 and 0.0044% through C2 at tt, and 0.0174% and 0.0076% at ss_hot (scratch copies of the deck, schematic). The worst region of the bench's runs, C1 at code +15 in region -1 at ss_hot in sample 1, reads 0.0429% at reltol 5e-4 and 0.0465% in a copy cut to the +15 frames at reltol 1e-5 with a 5 ns step.
+33. **Op-amp gain at the fast, hot corners.** The opamp bench gave 85.998 dB at ff_hot (code -16, 0.30 V out) and 84.90 dB at the crossing ff, 1.62 V, 125 C (code -16, 1.30 V out), against 86 dB. Printed operating points of a scratch copy showed two causes. At 0.30 V out the output NMOS XMO is within two Vdsat of the triode edge (0.15 V at ff_hot) and its output conductance triples. The first stage could not make up for it, because its NMOS cascode XMNCP had only 94 mV above its Vdsat of 0.19 V, with out1 held at the Vgs of XMO (0.63 V), and its conductance of 40 uS set the first stage's output resistance. Neither widening nor lengthening XMO helped (83.3 to 86.0 dB over twelve sizes at ff_hot), since any lower Vdsat of XMO also lowers out1, and neither did moving vbnc (76.6 to 86.0 dB). At 1.30 V out and 1.62 V the PMOS load XMOL was 92 mV above its Vdsat of 0.228 V. The cascodes XMNCP and XMNCN are now 96/1 um, and XMOL is 192/2 um on a reference of its own (XMBO, XMPO, 10 uA), six times XMPO as before, which lowers its Vdsat to about 0.16 V. The opamp bench then gives 88.66 dB at ff_hot, 91.32 dB at ss_hot, 95.94 dB at ss_cold and 96.32 dB at tt, and 88.04 dB at ff_hot_1v62, and the row gain_end_codes is judged at every corner. The sampling loop's margin is 65.43 deg at ss_cold and 60.71 deg at ss_cold_low_rc (61.06 deg before), settling 543.4 ns at ss_hot and power 0.763 mW at tt (signoff sim, no mismatch, schematic).
+34. **Trim step read at an assumed weight.** The trimdac bench scaled its DC sweep of the op-amp offset by 63/128, while the trim bench measured the offset's weight at the input as 0.4977 to 0.4993, because the sampling capacitors' top-plate junctions and wiring add charge from vcm in every carried transfer (item 23). The bench now runs a short transient of the core, clock generator, ladder, bias and sub-DAC through S F A B A at trim codes -8, 0 and +8, reads the auto-zero level and the residues at the end of the offset-free and the first carried A phase, takes the input shift as (21 r4 - 20 r2)/128, prints the slope of that shift over the auto-zero level as weight and scales the sweep by it. Over four samples at every corner the weight is 0.4970 to 0.5001, and trim_step reads 0.8042 LSB at tt in sample 1 with three of 16 runs above 0.8 LSB (trim_range 12.119 to 12.301 LSB), so trim_step stands in signoff/pending. The row trim_levels holds 0.8 LSB at the largest weight, 6.248 mV. The run costs about 60 s of CPU against 13 to 38 s before, because each of the 32 operating points of the sweep needs about 700 Newton iterations under gmin stepping (signoff sim trimdac, schematic).
+35. **Repairs tried on the schematic and not taken.** Three changes were simulated and not merged, because each broke another row or the CI budget. (a) Trim step: a string of 324 units (tap step 6.16 mV), fine units of sixteen resistors and input and auxiliary pairs of four times their area (w=16 l=2, degeneration w=2.85 l=41.62) brought trim_step to 0.7844 to 0.7990 LSB and trim_range to 12.082 to 12.167 LSB over four samples at every corner, but settling at ss_hot became 621 ns, the circuit grew from 3936 to 4812 equations, a trimdac run took 216 s and a trim run 696 s for 8 conversions. With a 15 pF vcm filter and the op-amp of item 33 the same pairs settled in 562.3 ns at ss_hot. (b) Auto-zero leakage: a 4 um LVT NMOS with a 28/0.9 um LVT PMOS and a half-size dummy on x leaked at most 26 pA into x over 0.3 to 1.3 V out at ff, 1.62 V, 125 C (1.33 nA before), kept the sampling loop at 62.3 deg at ss_cold_low_rc and moved the residue by +1.5 to -3.6 mV, and the settle bench at that crossing gave 806 ns because the held residue leaves vout at 1.40 V, where the switch still leaks 0.6 nA. The added capacitance on x lowered the offset weight to 0.485 at ff_hot, so trim_range fell to 11.84 LSB there, and one ss_cold sample read a weight of 0.36. (c) vcm filter of 6.25 kOhm and 15 pF: the same time constant with half the kick, settling at ss_hot 501.4 ns (signoff sim settle, with the switch of (b)). None of these has been run with the trim and dc benches together, so the circuits stay as they were apart from item 33.
 
 ## 2 Logic and simulation
 
