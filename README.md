@@ -117,27 +117,27 @@ Longer runs are make targets whose results are recorded in section 4, and CI run
 
 The project needs ngspice 45 with libngspice and d_cosim, Verilator, Icarus Verilog, Python 3 with pytest and numpy, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
-The cost of one conversion is measured with `make` (tools/convert.py, VIN 0.9 V), which converts twice in one transient at tt and prints the CPU time of each. The second conversion, 10 us back to back with the first, took 29.5 s on commit 477656d with two other runs on the 8 cores (Gear integration, KLU, ngspice's truncation tolerance for XSPICE circuits at 3 with a 20 ns step limit), against a budget of 20 s, which stands in signoff/pending with the attempts made (design notes, section 3). A dc run makes 13 conversions, five for the trim search and eight inputs, and a trim run 8 or 9.
+The cost of one conversion is measured with `make` (tools/convert.py, VIN 0.9 V), which converts twice in one transient at tt and prints the CPU time of each. The second conversion, 10 us back to back with the first, took 29.5 s on commit 477656d with two other runs on the 8 cores (Gear integration, KLU, ngspice's truncation tolerance for XSPICE circuits at 3 with a 20 ns step limit), against a budget of 20 s, which stands in signoff/pending with the attempts made (design notes, section 3). A dc run makes 13 conversions, five for the trim search and eight inputs, and a trim run 8 or 9. On the present op-amp (commit ad589f4's circuits) the second conversion of `make` took 56.8 s at tt with four other simulations on the machine, and the conversions of the sign-off run cost 51 to 65 s each.
 
-The following table gives the cost of each bench in the sign-off run of commit f56841b on a fresh clone, timed from the files of each run. Nothing else ran on the machine and at most eight runs ran at once, so each time is about the CPU time of its run; together they add up to 186 minutes against the 187 CPU-minutes that the whole run took.
+The following table gives the cost of each bench in the sign-off run of commit ad589f4 inside `bash .ci/run` on a fresh clone with an empty HOME and nothing else running, timed from the files of each run. At most eight runs ran at once, so each time is about the CPU time of its run.
 
 | Bench | Runs | Time a run | Total |
 |---|---|---|---|
-| trim | 16 (4 samples) | 382 to 464 s (8 or 9 conversions) | 111 min |
-| dc | 4 | 579 to 621 s (13 conversions) | 40 min |
-| comparator | 4 | 127 to 136 s | 8.7 min |
-| clockgen | 4 | 100 to 106 s | 6.9 min |
-| settle | 4 | 111 to 135 s | 8.3 min |
-| trimdac | 16 (4 samples) | 13 to 38 s | 5.3 min |
-| power | 1 (tt) | 211 s | 3.5 min |
-| loop | 4 | 19 to 29 s | 1.6 min |
-| opamp | 1 (ss_hot) | 15 s | 0.3 min |
-| ladder | 4, and 4 under the planted fault | 2 to 4 s | 0.2 min |
-| startup | 4 | 1 to 2 s | 0.1 min |
+| trim | 16 (4 samples) | 456 to 520 s (8 or 9 conversions) | 129.0 min |
+| dc | 4 | 820 to 839 s (13 conversions) | 55.4 min |
+| trimdac | 16 (4 samples) | 48 to 94 s | 19.9 min |
+| comparator | 4 | 169 to 174 s | 11.4 min |
+| clockgen | 4 | 124 to 153 s | 9.6 min |
+| settle | 4 | 113 to 130 s | 8.3 min |
+| power | 1 (tt) | 311 s | 5.2 min |
+| opamp | 4 | 19 to 52 s | 2.3 min |
+| loop | 4 | 19 to 32 s | 1.6 min |
+| ladder | 4, and 4 under the planted fault | 3 to 4 s | 0.5 min |
+| startup | 4 | 2 s | 0.1 min |
 | logic (Icarus) | 1 | under 5 s | 0.1 min |
-| mdac | 32 (8 samples), not in the sign-off run | 292 to 347 s CPU at tt, 253 to 266 s at ss_hot, 372 to 514 s at ff_hot (`signoff sim`) | about 3 h, from `make mdac` |
+| mdac | 32 (8 samples), not in the sign-off run | 253 to 514 s CPU (`signoff sim`, two runs at a time on a shared machine) | about 3 CPU-hours, from `make mdac` |
 | model, flow | 16 and 1 | not built | |
 
-The mdac bench costs 253 to 514 s a run against the 180 s that would let its 32 runs join the sign-off run, so it runs from `make mdac` and not in CI, and that cost and the settle bench's 97 to 135 s against 90 s stand in signoff/pending.
+The mdac bench costs 253 to 514 s a run against the 180 s that would let its 32 runs join the sign-off run, so it runs from `make mdac` and not in CI, and that cost and the settle bench's 113 to 130 s against 120 s stand in signoff/pending.
 
-The whole `bash .ci/run` on a fresh clone of commit f56841b with an empty HOME, with a copy of the shared folder beside it as in CI, took 1573 s of wall time (26.2 minutes) and 187.0 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores with nothing else running, exit 0, SIGNOFF OPEN. The same run of commit 477656d, whose circuits, benches and session are those of f56841b, took 1453 s and 150.9 CPU-minutes while two mdac runs shared the machine, with every figure equal, so the CPU time of the same work varies by about a fifth on this machine. The README, the design notes and signoff/pending, which changed after the run of f56841b, are the only differences from the tree that was timed. A second fresh-clone run of commit 365fdbe, which differs from f56841b only in this README and the reasons in signoff/pending, again with nothing else running, gave every figure equal but took 1931 s (32.2 minutes) and 225.9 CPU-minutes, with every bench 17 to 33% slower; this breaks the budget of 30 minutes and 200 CPU-minutes and stands in signoff/pending as ci_time. On 2 cores the run should take about 95 to 115 minutes, counted from the CPU time of the two runs; a 2-core run was not made.
+The whole `bash .ci/run` on a fresh clone of commit ad589f4 with an empty HOME, with the shared folder beside it as in CI, took 2044 s of wall time (34.1 minutes) and 243.4 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores with nothing else running, exit 0, SIGNOFF OPEN. The conversions of that run cost 51 to 65 s each (trim and dc runs over their conversions), against 37 to 48 s in the run of commit f56841b, with the op-amp of design notes section 1 item 33 and this machine's speed both changed; the second conversion of `make` took 50.9 s on the earlier op-amp and 56.8 s on the present one, run side by side with four other simulations on the machine. The doubling rows are not in this run (section 4). On 2 cores the run should take about 125 minutes by its CPU time, which a 2-core machine's CI cut of 120 minutes would not hold; a 2-core run was not made.
