@@ -29,13 +29,15 @@ The macro cells/alfric.sp has the following pins.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| vin | input | 0.3 to 1.3 V, sampled in cycle 0 |
+| vin | input | 0.3 to 1.3 V, driven through 100 ohm or less with 10 pF at the pin, sampled in cycle 0 |
 | vrefh, vcm, vrefl | reference | 1.3 V, 0.8 V and 0.3 V, each driven through 100 ohm or less with 100 pF at the pin |
 | clk | input | 1.0 MHz |
 | rst_n | input | low holds the sampling phase; release starts a conversion on the third rising edge |
 | trim[4:0] | input | signed offset trim code, two's complement |
 | code[7:0] | output | result, changes on the falling edge of cycle 9 |
 | valid | output | high for one clock period while code is new |
+
+A source of tens of kilohms on vin does not settle the sampling capacitors within the sampling phase and fails.
 
 ## 3 Thresholds
 
