@@ -96,15 +96,20 @@ far-trim: $(COSIM)
 	test $$plus -eq 0 && test $$minus -eq 0
 
 # -----------------------------------------------------------------------------
-# Block benches at the crossings, outside CI, about 26 CPU-minutes
+# Block benches at the crossings, outside CI, about 90 CPU-minutes
 # -----------------------------------------------------------------------------
 
-CROSSINGS      := ff_hot_1v62,ff_cold_1v98,ss_cold_low_rc,ff_hot_high_rc
-BLOCK_BENCHES  := ladder opamp loop settle trimdac comparator clockgen startup
-SKEWED_BENCHES := comparator clockgen
+CROSSINGS        := ff_hot_1v62,ff_cold_1v98,ss_cold_low_rc,ff_hot_high_rc
+SUPPLY_CROSSINGS := ff_hot_1v62,ff_cold_1v98,ff_cold_1v62,tt_hot_1v62,tt_cold_1v62,tt_hot_1v98,tt_cold_1v98,ss_hot_1v98,ss_cold_1v98
+NEW_CROSSINGS    := ff_cold_1v62,tt_hot_1v62,tt_cold_1v62,tt_hot_1v98,tt_cold_1v98,ss_hot_1v98,ss_cold_1v98
+BLOCK_BENCHES    := ladder opamp loop settle trimdac comparator clockgen startup
+SKEWED_BENCHES   := comparator clockgen
+CROSSINGS_JOBS   ?= 2
 
-# Two runs at a time, since the machine is shared. The trim DAC runs without
-# mismatch, and crossings/crossings.toml judges its two rows there.
+# Two runs at a time by default, since the machine is shared. The trim DAC and
+# the residue amplifier run without mismatch, and crossings/crossings.toml
+# judges their rows there. The residue amplifier and the settle bench also run
+# at every crossing of supply and temperature with each process.
 crossings:
 	rm -rf $(BUILD)/crossings
 	mkdir -p $(BUILD)/crossings
@@ -112,9 +117,13 @@ crossings:
 	/usr/bin/time -f "%e s wall, %U s user, %S s system" -o $(BUILD)/crossings/cpu.txt \
 	    sh -c 'status=0; \
 	        signoff sim crossings/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) \
-	            --samples 0 -j 2 --out $(BUILD)/crossings/corners || status=1; \
+	            --samples 0 -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings/corners || status=1; \
+	        signoff sim crossings/crossings.toml settle --corner $(NEW_CROSSINGS) \
+	            -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings/settle || status=1; \
+	        signoff sim crossings/crossings.toml mdac --corner $(SUPPLY_CROSSINGS) \
+	            --samples 0 -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings/mdac || status=1; \
 	        signoff sim crossings/crossings.toml $(SKEWED_BENCHES) --corner sf,fs \
-	            -j 2 --out $(BUILD)/crossings/skewed || status=1; \
+	            -j $(CROSSINGS_JOBS) --out $(BUILD)/crossings/skewed || status=1; \
 	        exit $$status' > $(BUILD)/crossings/summary.txt 2>&1 || status=$$?; \
 	cat $(BUILD)/crossings/summary.txt; echo; echo "CPU of the run: $$(tail -n 1 $(BUILD)/crossings/cpu.txt)"; \
 	exit $$status

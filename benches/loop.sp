@@ -6,8 +6,9 @@ loop phase margin of the residue amplifier
 * A voltage and a current injection at the break between out and vfb give the
 * loop gain with both sides loaded:  T = (Tv Ti - 1) / (Tv + Ti + 2).
 * The switch controls are held static for each configuration.  In F and A the
-* summing node has no DC path, so a 10 GOhm resistor from vfb holds its
-* operating point; it is an open circuit above a few hundred Hz.
+* summing node has no DC path, so a 100 MOhm resistor from vfb holds its
+* operating point against the junction leakage of the switches on it at
+* 125 C; it is an open circuit above a few kHz.
 * Each configuration runs at the centre trim code (0) and at both end codes
 * (+15 and -16), where the input pair carries 97 mV of imbalance.
 
@@ -57,7 +58,7 @@ Vlvl0  lvl0 0 0
 Vlvl1  lvl1 0 {vdd}
 
 * ---------------------------------------------------------------- operating-point hold
-Rhold  vfb xcore.x 10g
+Rhold  vfb xcore.x 100meg
 
 * ---------------------------------------------------------------- probe
 Vprobe vfb out dc 0 ac 0

@@ -40,7 +40,7 @@ Vin   ins  0 pwl(0u 0.3075 4.5u 0.3075 4.501u 0.4750 9.5u 0.4750 9.501u 0.6725
 + 57.501u 1.2750 60.5u 1.2750 60.501u 1.2850 62.5u 1.2850 62.501u 0.3025
 + 64.5u 0.3025 64.501u 0.3250 67.5u 0.3250 67.501u 0.4200 71.5u 0.4200
 + 71.501u 0.4800 75.5u 0.4800 75.501u 0.5050 78.5u 0.5050 78.501u 0.6100
-+ 81.5u 0.6100 81.501u 0.9525 85.5u 0.9525 85.501u 1.1575 90.5u 1.1575
++ 81.5u 0.6100 81.501u 0.9525 85.5u 0.9525 85.501u 1.1350 90.5u 1.1350
 + 90.501u 1.2925)
 Rin   ins vin 100
 Cin   vin 0 10p

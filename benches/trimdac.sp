@@ -10,7 +10,7 @@ trim DAC range and step over all 32 codes at the measured weight
 * sweep is scaled by.
 
 .include $ROOT/benches/tb_core.spi
-.options klu
+.options klu method=gear
 .param sel_delay=0.5n
 
 * ---------------------------------------------------------------- input at Vcm

@@ -34,8 +34,16 @@ Xc23 c2t c2b sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 * ---------------------------------------------------------------- summing-node switches
 * LVT on both sides: at ss_cold (1.62 V, -40 C) a standard pair is near 100 kOhm
 * at 0.8 V. 2/4 um LVT is 6 kOhm there, small because its charge lands on Cf.
-Xazn  x   az   vfb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xazp  x   az_b vfb vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+*
+* Auto-zero is a T-switch, so no device on x sees vfb. Off with its gate at
+* 1.62 V, a PMOS from vfb near 1.3 V leaks about 1 nA at ff and 125 C, which
+* Cf integrates. The inner pair opens with the early enable, the outer pair
+* only when fbk closes, and azm is then held at vcm.
+Xazn  x   az    azm vss sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58  $ inner, 3 kOhm
+Xazp  x   az_b  azm vdd sky130_fd_pr__pfet_01v8_lvt w=8  l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xaon  azm fbk_b vfb vss sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ outer, 1.5 kOhm
+Xaop  azm fbk   vfb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xazc  azm fbk   vcm vss sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ clamp
 Xc1xn c1t c1x  x   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xc1xp c1t c1x_b x  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xc2xn c2t c2x  x   vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -63,6 +71,7 @@ Xc2op c2b c2o_b vfb vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 p
 
 * ---------------------------------------------------------------- estimated wires
 Cwx   x   vss 15f
+Cwazm azm vss 5f
 Cwc1t c1t vss 5f
 Cwc2t c2t vss 5f
 Cwcf  cfb vss 20f

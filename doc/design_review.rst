@@ -21,9 +21,10 @@ The fourth review read the first converter on transistors as netlists and
 waveforms at every corner and found R18 to R28. The fifth review read the
 repaired converter with its mismatch benches and found R29 to R35.
 
-The sign-off run now holds the dc, trim and mdac benches, the settle, loop,
+The sign-off run now holds the dc and trim benches, the settle, loop,
 trimdac, opamp, ladder, comparator, clockgen and startup benches at every
 corner, the power bench at tt and the Icarus reset test of the sequencer.
+The mdac bench runs from ``make mdac`` and ``make crossings``.
 
 2 Findings
 ----------
@@ -347,12 +348,12 @@ that now covers each case, or the step that brings it.
      - gain_end_codes at every corner (88.66 dB at ff_hot), and 88.04 dB at
        the crossing.
    * - R32
-     - The auto-zero PMOS leaks 1.2 nA into the summing node at ff, 1.62 V,
-       125 C, and settling there is 988 ns.
+     - The auto-zero PMOS leaks 1.2 nA into x at ff, 1.62 V, 125 C:
+       settling 988 ns, doubling 0.22%.
      - high
-     - Not fixed. A long switch with a dummy leaked 26 pA but lowered the
-       offset weight (design notes, section 1 item 35).
-     - crossing_settling stands in signoff/pending.
+     - T-switch, outer pair on fbk, middle node clamped to vcm.
+     - ``make crossings``: doubling and settling at every crossing of supply
+       and temperature.
    * - R33
      - The doubling rows are not judged in CI.
      - high

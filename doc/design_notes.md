@@ -44,7 +44,9 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 32. **Doubling error read from a fifth of each region.** The worst C1 figure of the earlier plan, 0.0657% at ss_hot in sample 1 at code +15, was the slope between two inputs 80 mV apart in a region 375 mV wide, and no fitted point came within 50 mV of either reference, where the op-amp's gain is lowest. A pair that close reads tens of microvolts of offset scatter as slope. The bench now fits every sub-DAC region of each capacitor at trim codes 0, +15 and -16 from three points or more that span at least 80% of the region's width, and an outer region must reach a residue beyond 0.48 V at its input or output. mdac_post.py refuses a region that misses any of these. Only the first transfer of a frame can reach a reference at an end code whose offset pushes that region's output inward, so each code needs about 40 phases, 122 in all (26 frames, 96.5 us). A region's points share their kind (first or carried) and the previous sub-DAC level, but no longer their place in the frame: in the reference run at tt (reltol 1e-5, 5 ns step), points at the second and fourth transfer of a frame lie within 8 uV of their region's line, as do those of one place. The history frames of item 31 are gone. The offset of a carried transfer moves by about 8 mV between mismatch samples (ss_cold, samples 1 and 2, scratch deck), so each frame keeps its residues inside their level's range and within 0.515 V for 12 mV of offset, and a residue that the offset pushes up to 125 mV past a threshold still counts as a point of its level's line, as the converter corrects it. Without mismatch the reference runs give 0.0093% through C1 and 0.0044% through C2 at tt, and 0.0174% and 0.0076% at ss_hot (scratch copies of the deck, schematic). The worst region of the bench's runs, C1 at code +15 in region -1 at ss_hot in sample 1, reads 0.0429% at reltol 5e-4 and 0.0465% in a copy cut to the +15 frames at reltol 1e-5 with a 5 ns step.
 33. **Op-amp gain at the fast, hot corners.** The opamp bench gave 85.998 dB at ff_hot (code -16, 0.30 V out) and 84.90 dB at the crossing ff, 1.62 V, 125 C (code -16, 1.30 V out), against 86 dB. Printed operating points of a scratch copy showed two causes. At 0.30 V out the output NMOS XMO is within two Vdsat of the triode edge (0.15 V at ff_hot) and its output conductance triples. The first stage could not make up for it, because its NMOS cascode XMNCP had only 94 mV above its Vdsat of 0.19 V, with out1 held at the Vgs of XMO (0.63 V), and its conductance of 40 uS set the first stage's output resistance. Neither widening nor lengthening XMO helped (83.3 to 86.0 dB over twelve sizes at ff_hot), since any lower Vdsat of XMO also lowers out1, and neither did moving vbnc (76.6 to 86.0 dB). At 1.30 V out and 1.62 V the PMOS load XMOL was 92 mV above its Vdsat of 0.228 V. The cascodes XMNCP and XMNCN are now 96/1 um, and XMOL is 192/2 um on a reference of its own (XMBO, XMPO, 10 uA), six times XMPO as before, which lowers its Vdsat to about 0.16 V. The opamp bench then gives 88.66 dB at ff_hot, 91.32 dB at ss_hot, 95.94 dB at ss_cold and 96.32 dB at tt, and 88.04 dB at ff_hot_1v62, and the row gain_end_codes is judged at every corner. The sampling loop's margin is 65.43 deg at ss_cold and 60.71 deg at ss_cold_low_rc (61.06 deg before), settling 543.4 ns at ss_hot and power 0.763 mW at tt (signoff sim, no mismatch, schematic).
 34. **Trim step read at an assumed weight.** The trimdac bench scaled its DC sweep of the op-amp offset by 63/128, while the trim bench measured the offset's weight at the input as 0.4977 to 0.4993, because the sampling capacitors' top-plate junctions and wiring add charge from vcm in every carried transfer (item 23). The bench now runs a short transient of the core, clock generator, ladder, bias and sub-DAC through S F A B A at trim codes -8, 0 and +8, reads the auto-zero level and the residues at the end of the offset-free and the first carried A phase, takes the input shift as (21 r4 - 20 r2)/128, prints the slope of that shift over the auto-zero level as weight and scales the sweep by it. Over four samples at every corner the weight is 0.4970 to 0.5001, and trim_step reads 0.8042 LSB at tt in sample 1 with three of 16 runs above 0.8 LSB (trim_range 12.119 to 12.301 LSB), so trim_step stands in signoff/pending. The row trim_levels holds 0.8 LSB at the largest weight, 6.248 mV. The run costs about 60 s of CPU against 13 to 38 s before, because each of the 32 operating points of the sweep needs about 700 Newton iterations under gmin stepping (signoff sim trimdac, schematic).
-35. **Repairs tried on the schematic and not taken.** Three changes were simulated and not merged, because each broke another row or the CI budget. (a) Trim step: a string of 324 units (tap step 6.16 mV), fine units of sixteen resistors and input and auxiliary pairs of four times their area (w=16 l=2, degeneration w=2.85 l=41.62) brought trim_step to 0.7844 to 0.7990 LSB and trim_range to 12.082 to 12.167 LSB over four samples at every corner, but settling at ss_hot became 621 ns, the circuit grew from 3936 to 4812 equations, a trimdac run took 216 s and a trim run 696 s for 8 conversions. With a 15 pF vcm filter and the op-amp of item 33 the same pairs settled in 562.3 ns at ss_hot. (b) Auto-zero leakage: a 4 um LVT NMOS with a 28/0.9 um LVT PMOS and a half-size dummy on x leaked at most 26 pA into x over 0.3 to 1.3 V out at ff, 1.62 V, 125 C (1.33 nA before), kept the sampling loop at 62.3 deg at ss_cold_low_rc and moved the residue by +1.5 to -3.6 mV, and the settle bench at that crossing gave 806 ns because the held residue leaves vout at 1.40 V, where the switch still leaks 0.6 nA. The added capacitance on x lowered the offset weight to 0.485 at ff_hot, so trim_range fell to 11.84 LSB there, and one ss_cold sample read a weight of 0.36. (c) vcm filter of 6.25 kOhm and 15 pF: the same time constant with half the kick, settling at ss_hot 501.4 ns (signoff sim settle, with the switch of (b)). None of these has been run with the trim and dc benches together, so the circuits stay as they were apart from item 33.
+35. **Repairs tried on the schematic and not taken.** Three changes were simulated and not merged, because each broke another row or the CI budget. (a) Trim step: a string of 324 units (tap step 6.16 mV), fine units of sixteen resistors and input and auxiliary pairs of four times their area (w=16 l=2, degeneration w=2.85 l=41.62) brought trim_step to 0.7844 to 0.7990 LSB and trim_range to 12.082 to 12.167 LSB over four samples at every corner, but settling at ss_hot became 621 ns, the circuit grew from 3936 to 4812 equations, a trimdac run took 216 s and a trim run 696 s for 8 conversions. With a 15 pF vcm filter and the op-amp of item 33 the same pairs settled in 562.3 ns at ss_hot. (b) Auto-zero leakage: a 4 um LVT NMOS with a 28/0.9 um LVT PMOS and a half-size dummy on x leaked at most 26 pA into x over 0.3 to 1.3 V out at ff, 1.62 V, 125 C (1.33 nA before), kept the sampling loop at 62.3 deg at ss_cold_low_rc and moved the residue by +1.5 to -3.6 mV, and the settle bench at that crossing gave 806 ns because the held residue leaves vout at 1.40 V, where the switch still leaks 0.6 nA. The added capacitance on x lowered the offset weight to 0.485 at ff_hot, so trim_range fell to 11.84 LSB there, and one ss_cold sample read a weight of 0.36. (c) vcm filter of 6.25 kOhm and 15 pF: the same time constant with half the kick, settling at ss_hot 501.4 ns (signoff sim settle, with the switch of (b)). None of these was run with the trim and dc benches together, and none is in the circuit. The ss_cold weight of 0.36 in (b) was an error of the bench's integration (section 3 item 12), not of the switch; item 36 mends the leak with a T-switch instead.
+
+36. **Auto-zero switch leaking into the summing node.** At ff, 1.62 V and 125 C with low passives (crossing ff_hot_1v62), the mdac bench without mismatch read 0.184% through C1 and 0.215% through C2, both in region +1 at code 0, where every other region read 0.019% or less, and the settle bench read 988 ns. The PMOS half of the single auto-zero pair (LVT, w=4 l=0.35) sat between x and vfb with its gate at vdd, only about 0.3 V above vout near 1.3 V, and leaked about 1.3 nA into x, which Cf integrated through every amplify phase. The switch is now a T-switch: an inner LVT pair of 4/8 um on x driven by az, an outer pair of 8/16 um on vfb that is closed while fbk is open, and an LVT NMOS (w=1) that holds the middle node azm at vcm while fbk is closed. The inner pair opens with the early enable as before, the outer pair about 20 ns later when fbk closes, so the outer pair's charge never reaches x, and while the switch is open the inner pair has about 0.1 V across it with its gates at the rails. The outer pair was first driven by smp, which opened it only 1 to 4 ns after the inner pair and doubled the load on smp_b beyond the 40 fF of the clockgen bench. The sizes come from the sampling loop's phase margin at ss_cold_low_rc (loop bench, schematic, outer pair on smp): 2/4 and 8/16 um gave 57.6 deg, 3/6 and 12/24 um 64.0 deg, and 4/8 and 8/16 um 66.1 deg, against 60.7 deg for the single 2/4 um pair. The committed switch gives 0.0194% (C1) and 0.0092% (C2) at ff_hot_1v62 in the mdac bench, 500.9 ns there in the settle bench (the clock glitch of README section 4), 544.5 ns at ss_hot, and 66.09 deg at ss_cold_low_rc and 70.97 deg at ss_cold in the loop bench (signoff sim, schematic, no mismatch). The larger inner pair adds charge and capacitance on x and lowers the offset weight by 0.2 to 1.0%: over four samples at every corner the trimdac bench reads weights of 0.4929 to 0.4963 for 0.4968 to 0.4984 with the single pair, trim_range 12.085 LSB at worst for 12.128 LSB, and trim_step 0.8031 LSB at worst with one of 16 runs above 0.8 LSB for 0.8047 LSB and five (the same bench with Gear, section 3 item 12). Two benches changed with the switch. In F and A the loop bench held x at its operating point through 10 GOhm from vfb; without the leaking PMOS the junction leakage of the switches on x then pulled the op-amp off its operating point at ss_hot and ff_hot_1v62, and the flip and amplify loops had no unity-gain crossing. The hold is now 100 MOhm, which leaves the margins of the single pair as they were (65.435 deg at ss_cold). In the mdac bench the new offset moved C2's region +1 at code -16 to 298.6 mV of the 300 mV that the fit needs in the first sample at tt and ss_cold, since its lowest point was the third carried transfer of a frame. That region's frame at +0.3575 V now starts at +0.335 V, whose offset-free transfer puts a point at 172.6 mV in every sample.
 
 ## 2 Logic and simulation
 
@@ -94,3 +96,4 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
    | bias (two 10 uA sources) | 105.2 s | 3% | 48,482 |
 
    The shares overlap, because every device is evaluated at each iteration that any block causes, so they add up to more than the whole. Device evaluation took about three quarters of the transient (ngspice's `rusage`), and a micro deck of 200 devices gave about 1.5 us an iteration for every MOS size and type in the converter and 0.11 us for a resistor unit, so the per-iteration cost follows the device count: clock generator 144 MOS, comparators 126, ladder 75 MOS and 507 resistor units (each with an inner node and two parasitic capacitors, which also enlarge the matrix), sub-DAC 78, op-amp 53. The clock generator also sets a third of the iterations and 42% of the rejected time points (2,905 against 1,683 with its stand-in), from its RC ramps and the edges it spreads over the first 30 ns of each cycle. A histogram of the accepted time points over the clock cycle gave 343 a cycle, about 230 of them in the first 30 ns after the rising edge and 46 in the 5 ns after the falling edge, where the stand-in needs 15: the generator's ramp, gap and retiming nodes all switch on the falling edge although no switch moves there. The shared-library session of `make` cost 8% more CPU than the batch deck in the same period (112.7 s against 104.5 s for the same 22.5 us), which bounds the cost of its status callback, output logging and read-back. No cut in the circuit has been made from this profile yet.
+12. **Trapezoidal steps in the trimdac bench's weight transients.** With the T-switches tried for section 1 item 36, the trimdac bench read the offset weight as 0.35 to 0.36 at ss_cold and 0.51 to 0.54 at tt in single mismatch samples, so trim_range read 8.7 LSB there, and the single pair had read 0.748 at ff_hot in sample 2. In a copy at ss_cold without mismatch that read 0.5128, the offset-free residue at trim code +8 came out 3.1 mV high. One trapezoidal step of 2.76 ns across the end of the gap left the retiming node phase_s, which floats in the clock-high half, at 0.78 V, where steps of 0.05 ns keep it at -0.04 V, and az then closed for about 4 ns in F. A step limit of 2 ns or 5 ns still read 0.511 and 0.480, reltol 1e-4 read 0.4970 and Gear 0.4971, at 44 s and 33 s of CPU for the three transients against 21 s. The bench now integrates with Gear, as the converter sessions do (item 2). Over four samples at every corner the weights of one corner then lie within 0.0007 of each other, and ff_hot sample 2 reads 0.4981 to 0.4984 with the single pair, like the other samples.
