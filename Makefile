@@ -96,7 +96,7 @@ far-trim: $(COSIM)
 	test $$plus -eq 0 && test $$minus -eq 0
 
 # -----------------------------------------------------------------------------
-# Block benches at the crossings, outside CI, about 90 CPU-minutes
+# Block benches at the crossings, outside CI, about 105 CPU-minutes
 # -----------------------------------------------------------------------------
 
 CROSSINGS        := ff_hot_1v62,ff_cold_1v98,ss_cold_low_rc,ff_hot_high_rc

@@ -96,11 +96,8 @@ that now covers each case, or the step that brings it.
      - The op-amp offset refers to the input as 63/128, not 1/2.
      - medium
      - A trim step is 6.25 mV at the op-amp input.
-     - The trimdac bench, which scales its sweep by 63/128, at every corner.
-       The trim bench prints the factor from its conversions at two codes
-       against their auto-zero levels: 0.4977 to 0.4993 in the sign-off run, 1.1 to 1.4% above 63/128
-       from the sampling capacitors' top-plate parasitics, so the trimdac
-       figures read about 1% low. Open in signoff/pending (trim_factor).
+     - The trimdac bench at every corner, which measures the weight in its
+       own core transient and scales its sweep by it (R29).
    * - R6
      - Probing at vfb alone missed the flip and sampling loops.
      - medium

@@ -45,23 +45,23 @@ The specification places the sub-ADC thresholds at Vcm ± 0.25 V. ALFRIC places 
 
 ## 4 Results
 
-The figures below come from the sign-off run of commit f56841b, which gave every figure of the run of commit 477656d again, every block as its schematic, since no layout is drawn yet (the sign-off run inside `bash .ci/run` on a fresh clone with an empty HOME, exit 0, last line SIGNOFF OPEN). Worst is the worst value over the corners tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C) and, where a row has them, over its mismatch samples. Margin is the distance from the worst value to the limit.
+The figures below come from the sign-off run inside `bash .ci/run` on a fresh clone of commit f9a0414 with an empty HOME (exit 0, last line SIGNOFF OPEN), every block as its schematic, since no layout is drawn yet. Worst is the worst value over the corners tt, ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C) and, where a row has them, over its mismatch samples. Margin is the distance from the worst value to the limit.
 
 | Row | Limit | Worst (schematic) | Where | Margin | Status |
 |---|---|---|---|---|---|
-| settling | at most 600 ns | 548.5 ns | ss_hot, kick at code +15 | 51.5 ns | met |
-| loop_stability | at least 60 deg | 65.7 deg | ss_cold, sampling loop, code 0 | 5.7 deg | met |
-| offset_trimmed | within +-1.5 LSB | +0.339 LSB | tt, sample 2 | 1.161 LSB | met |
-| offset_untrimmed | reported | -0.919 to +0.305 LSB | 16 runs | | reported |
-| trim_range | at least 12 LSB | 12.000 LSB | ss_cold, sample 3 | 0.0003 LSB | met |
-| trim_step | at most 0.8 LSB | 0.806 LSB | ss_cold, sample 2 | -0.006 LSB | missed at the measured weight, in signoff/pending |
+| settling | at most 600 ns | 544.5 ns | ss_hot, step at code +15 | 55.5 ns | met |
+| loop_stability | at least 60 deg | 70.97 deg | ss_cold, sampling loop, code +15 | 10.97 deg | met |
+| offset_trimmed | within +-1.5 LSB | -0.319 LSB | ff_hot, sample 4 | 1.181 LSB | met |
+| offset_untrimmed | reported | -1.165 to +0.337 LSB | 16 runs | | reported |
+| trim_range | at least 12 LSB | 12.085 LSB | tt, sample 1 | 0.085 LSB | met |
+| trim_step | at most 0.8 LSB | 0.8031 LSB | ss_cold, sample 2 | -0.0031 LSB | missed at the measured weight, in signoff/pending |
 | conversion_tt | at most 2 LSB | 1 LSB | tt | 1 LSB | met |
 | conversion | at most 2 LSB | 1 LSB | every corner | 1 LSB | met |
-| power | at most 1 mW | 0.744 mW | tt | 0.256 mW | met |
-| bias_startup | at most 10 us | 0 us | every corner | 10 us | met |
+| power | at most 1 mW | 0.763 mW | tt | 0.237 mW | met |
+| bias_startup | at most 10 us | 0.00018 us | ss_cold | 10 us | met |
 | logic_reset (Icarus) | 0 unknown outputs | 0 | digital | | met |
-| doubling_error_c1 | at most 0.07% | 0.0429% | ss_hot, sample 1, code +15, region -1 (`make mdac`, see below) | 0.027% | met where run, ss_cold not run, outside the sign-off run |
-| doubling_error_c2 | at most 0.07% | 0.0195% | tt, sample 3, code 0, region +1 (`make mdac`, see below) | 0.051% | met where run, ss_cold not run, outside the sign-off run |
+| doubling_error_c1 | at most 0.07% | 0.0257% | tt, sample 2, code 0, region 0 (`make mdac` plan, see below) | 0.044% | met over two samples a corner, outside the sign-off run |
+| doubling_error_c2 | at most 0.07% | 0.0330% | ff_hot, sample 2, code 0, region +1 (`make mdac` plan, see below) | 0.037% | met over two samples a corner, outside the sign-off run |
 | dnl, missing_codes, sndr, model_agreement | see the specification | not measured | | | the model is not built |
 | logic_bench, flow_violations, flow_setup_slack, flow_hold_slack | see the specification | not measured | | | not built |
 
@@ -79,21 +79,26 @@ The configuration adds rows of its own for the repairs of the design review (doc
 | gain_end_codes | opamp.gain_min_db | at least 86 dB | 88.66 dB | ff_hot, 0.3 to 1.3 V, codes 0, +15 and -16 |
 | trim_levels | ladder.step_max_mv | at most 6.248 mV | 6.245 mV | ss_hot |
 
-At ff_hot, outside its row, the opamp bench gives 86.0 dB (85.998 dB). The settle bench holds a rising and a falling 0.5 V step and the kick of C1 joining vout from VRL at trim codes 0, +15 and -16. Several of its figures read 500 to 501 ns because the clock's falling edge in mid-phase couples a glitch of about 0.15 mV for 0.2 ns into vout, which the 0.1 mV window counts.
+The MDAC core's auto-zero switch is a T-switch whose middle node is held at vcm while it is open, so that no device on the summing node sees vfb, which would leak into it at low supply, fast and hot (design notes, section 1 item 36). The settle bench holds a rising and a falling 0.5 V step and the kick of C1 joining vout from VRL at trim codes 0, +15 and -16. Several of its figures read 500 to 501 ns because the clock's falling edge in mid-phase couples a glitch of about 0.15 mV for 0.2 ns into vout, which the 0.1 mV window counts.
 
-The trim bench runs the tester search at 1.8 V and 27 C on each corner's process with four mismatch samples, then converts once at the centre code at the corner's supply and temperature and brackets the trimmed mid-scale transition with three more conversions, 8 conversions at tt and 9 elsewhere. The search set code -1 in four runs, 0 in eight and +1 in the four runs of sample 2, and every trimmed transition lies within -0.202 to +0.339 LSB of the ideal. The bench also divides the shift of the input-referred offset between trim code 0 and code +8 or -8 by the shift of the op-amp's auto-zero level: 0.4977 to 0.4994 over the 16 runs, 1.1 to 1.5% above the 63/128 by which the trimdac bench scales its sweep (design notes, section 1 item 23). The trimdac figures therefore read about 1% low, and the mean step over eight codes from the conversions reaches 0.8027 LSB in sample 1 at ff_hot's process; this stands in signoff/pending as trim_factor.
+The trim bench runs the tester search at 1.8 V and 27 C on each corner's process with four mismatch samples, then converts once at the centre code at the corner's supply and temperature and brackets the trimmed mid-scale transition with three more conversions, 8 conversions at tt and 9 elsewhere. The search set code 0 in eight runs, +1 in the four runs of sample 2 and -1 in the four runs of sample 4, and every trimmed transition lies within -0.319 to +0.202 LSB of the ideal. The trimdac bench measures the weight of the op-amp's offset at the converter's input in a short transient of its own, integrated with Gear (design notes, section 3 item 12), and scales its sweep by it: 0.4929 to 0.4963 over its 16 runs.
 
-The eight inputs of the dc bench are four code centres and four points 0.15 LSB from a transition, two on each side. In each dc run the tester search set trim code -1 in five conversions, and the eight inputs then converted within 1 LSB of the ideal algorithm at every corner. Every open row stands in signoff/pending with its reason.
-
-The op-amp's wider cascodes and separate output-load reference, the trimdac bench's measured weight and the whole-region mdac fit came after the sign-off run above. Their figures come from `signoff sim` on the schematic at every corner: trim (four samples) gave trimmed offsets of -0.263 to +0.128 LSB, dc 1 LSB, settle 543.4 ns at ss_hot, loop 65.4 deg at ss_cold, opamp 88.66 dB at ff_hot, and trimdac (four samples) a largest step of 0.806 LSB at the measured weight. The whole `bash .ci/run` was not timed again on a fresh clone for this tree. The trimdac bench now costs about 60 s a run (16 runs).
+The eight inputs of the dc bench are four code centres and four points 0.15 LSB from a transition, two on each side. In each dc run the tester search set trim code 0 (ff_hot) or -1 (the other corners) in five conversions, and the eight inputs then converted within 1 LSB of the ideal algorithm at every corner. Every open row stands in signoff/pending with its reason.
 
 One planted circuit fault runs in the sign-off run: tests/faults/ladder_unit_node.patch joins one resistor of a fine ladder unit to the wrong pair of nodes, and the row trim_levels fails under it (7.26 mV at tt in a run made by hand) and passes without it (faults check passed).
 
-`make mdac` runs the mdac bench outside the sign-off run (32 runs, section 6). It fits each sub-DAC region of each capacitor at trim codes 0, +15 and -16 from three transfers or more of one history (the kind of transfer and the previous sub-DAC level) that span at least 80% of the region's width, and each outer region reaches a residue beyond 0.48 V (design notes, section 1 item 32). At tt over eight mismatch samples the worst figure through C1 is 0.0318% (sample 1, code +15, region -1) and through C2 0.0195% (sample 3, code 0, region +1), from `signoff sim sweeps/mdac.toml mdac` on commit f71624d, schematic. At ss_hot over two samples the worst figures are 0.0429% through C1 (sample 1, code +15, region -1) and 0.0116% through C2 (sample 1, code 0, region +1), and at ff_hot over two samples 0.0297% (sample 1) and 0.0187% (sample 2); ss_cold was not run on this plan. The worst region, C1 at code +15 in region -1 at ss_hot in sample 1, reads 0.0465% in a scratch copy of the deck cut to the +15 frames at reltol 1e-5 with a 5 ns step, against 0.0429% in the bench. Without mismatch, scratch copies of the deck at reltol 1e-5 with a 5 ns step give 0.0093% (C1) and 0.0044% (C2) at tt and 0.0174% and 0.0076% at ss_hot. The earlier plan, which fitted each region from two transfers 20 to 80 mV apart, read up to 0.0657% through C1 at ss_hot.
+`make mdac` runs the mdac bench outside the sign-off run (32 runs, section 6). It fits each sub-DAC region of each capacitor at trim codes 0, +15 and -16 from three transfers or more of one history (the kind of transfer and the previous sub-DAC level) that span at least 80% of the region's width, and each outer region reaches a residue beyond 0.48 V (design notes, section 1 item 32). With the T-switch, two mismatch samples at each corner were run (`signoff sim sweeps/mdac.toml mdac --samples 2` on commit f9a0414's circuit, schematic). The following table gives the worst region of each capacitor and corner. Samples 3 to 8 were not run on this switch.
+
+| Corner | C1 | Where | C2 | Where |
+|---|---|---|---|---|
+| tt | 0.0257% | sample 2, code 0, region 0 | 0.0260% | sample 2, code -16, region 0 |
+| ss_cold | 0.0252% | sample 2, code +15, region +1 | 0.0186% | sample 2, code +15, region 0 |
+| ss_hot | 0.0239% | sample 2, code 0, region 0 | 0.0212% | sample 2, code +15, region 0 |
+| ff_hot | 0.0234% | sample 2, code +15, region 0 | 0.0330% | sample 2, code 0, region +1 |
 
 `make far-trim` runs the tester search at tt with every conversion's input moved by 11 LSB either way, so that the converter stands for a die that reads 11 LSB high or low, and then brackets the trimmed transition with three more conversions (run on commit 477656d). For +11 LSB the search set code -14 in five conversions and the transition lies +0.288 LSB (+-0.062) from the ideal; for -11 LSB it set code +13 and the transition lies -0.340 LSB (+-0.113) from it. Both end inside the trim range within half a step.
 
-`make crossings` ran each block's shortest bench at six crossings outside the locked corners, and doc/crossings.md records the results. settling (988 ns) and gain_end_codes (84.9 dB) are missed at ff, 1.62 V, 125 C with low passives, and both stand in signoff/pending with their causes and attempts.
+`make crossings` runs each block's shortest bench at four crossings outside the locked corners, and the mdac and settle benches at every crossing of supply and temperature with tt, ss and ff transistors, without mismatch. doc/crossings.md records the results of commit f9a0414, in which every row is met: doubling at most 0.0194% through C1 and 0.0246% through C2, and settling at most 536.8 ns.
 
 `make reset-check` (reset and over-range on transistors at tt, every block as its schematic, one transient of 93.4 us, 254 s of CPU, run on commit f4627cc, whose circuits and session are those of this tree) passes all 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversions after the inputs above VRH and below VRL.
 
@@ -113,33 +118,33 @@ Longer runs are make targets whose results are recorded in section 4, and CI run
 | `make reset-check` | reset and over-range on transistors at tt | about 6 min |
 | `make far-trim` | the tester search at tt for die offsets of +11 and -11 LSB, two sessions side by side | about 10 min |
 | `make mdac` | the mdac bench at the four corners with eight mismatch samples, through sweeps/mdac.toml | about 3 h |
-| `make crossings` | each block's shortest bench at the crossings that the locked corners miss, through crossings/crossings.toml (doc/crossings.md) | about 30 min |
+| `make crossings` | each block's shortest bench at the crossings that the locked corners miss, and the mdac and settle benches at every crossing of supply and temperature, through crossings/crossings.toml (doc/crossings.md) | about 105 min |
 
 ## 6 Tools
 
 The project needs ngspice 45 with libngspice and d_cosim, Verilator, Icarus Verilog, Python 3 with pytest and numpy, the SKY130 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on the machine. `signoff run` judges every row of the specification. Only its last line SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
-The cost of one conversion is measured with `make` (tools/convert.py, VIN 0.9 V), which converts twice in one transient at tt and prints the CPU time of each. The second conversion, 10 us back to back with the first, took 29.5 s on commit 477656d with two other runs on the 8 cores (Gear integration, KLU, ngspice's truncation tolerance for XSPICE circuits at 3 with a 20 ns step limit), against a budget of 20 s, which stands in signoff/pending with the attempts made (design notes, section 3). A dc run makes 13 conversions, five for the trim search and eight inputs, and a trim run 8 or 9. On the present op-amp (commit ad589f4's circuits) the second conversion of `make` took 56.8 s at tt with four other simulations on the machine, and the conversions of the sign-off run cost 51 to 65 s each.
+The cost of one conversion is measured with `make` (tools/convert.py, VIN 0.9 V), which converts twice in one transient at tt and prints the CPU time of each (Gear integration, KLU, ngspice's truncation tolerance for XSPICE circuits at 3 with a 20 ns step limit). On commit f9a0414's circuits the second conversion took 45.6 s with six other simulations on the 8 cores, against a budget of 20 s, which stands in signoff/pending with the attempts made (design notes, section 3). A dc run makes 13 conversions, five for the trim search and eight inputs, and a trim run 8 or 9. In the sign-off run below a conversion cost 37 to 48 s.
 
-The following table gives the cost of each bench in the sign-off run of commit ad589f4 inside `bash .ci/run` on a fresh clone with an empty HOME and nothing else running, timed from the files of each run. At most eight runs ran at once, so each time is about the CPU time of its run.
+The following table gives the cost of each bench in the sign-off run of commit f9a0414 inside `bash .ci/run` on a fresh clone with an empty HOME and nothing else running, timed from the files of each run. At most eight runs ran at once, so each time is about the CPU time of its run.
 
 | Bench | Runs | Time a run | Total |
 |---|---|---|---|
-| trim | 16 (4 samples) | 456 to 520 s (8 or 9 conversions) | 129.0 min |
-| dc | 4 | 820 to 839 s (13 conversions) | 55.4 min |
-| trimdac | 16 (4 samples) | 48 to 94 s | 19.9 min |
-| comparator | 4 | 169 to 174 s | 11.4 min |
-| clockgen | 4 | 124 to 153 s | 9.6 min |
-| settle | 4 | 113 to 130 s | 8.3 min |
-| power | 1 (tt) | 311 s | 5.2 min |
-| opamp | 4 | 19 to 52 s | 2.3 min |
-| loop | 4 | 19 to 32 s | 1.6 min |
-| ladder | 4, and 4 under the planted fault | 3 to 4 s | 0.5 min |
-| startup | 4 | 2 s | 0.1 min |
+| trim | 16 (4 samples) | 295 to 435 s (8 or 9 conversions) | 97.3 min |
+| dc | 4 | 561 to 567 s (13 conversions) | 37.7 min |
+| trimdac | 16 (4 samples) | 41 to 73 s | 14.1 min |
+| comparator | 4 | 121 to 141 s | 8.8 min |
+| clockgen | 4 | 97 to 111 s | 7.1 min |
+| settle | 4 | 77 to 106 s | 6.1 min |
+| power | 1 (tt) | 179 s | 3.0 min |
+| opamp | 4 | 17 to 44 s | 1.9 min |
+| loop | 4 | 23 to 31 s | 1.7 min |
+| ladder | 4, and 4 under the planted fault | 3 s | 0.2 min and the fault's runs |
+| startup | 4 | 1 to 2 s | 0.1 min |
 | logic (Icarus) | 1 | under 5 s | 0.1 min |
-| mdac | 32 (8 samples), not in the sign-off run | 253 to 514 s CPU (`signoff sim`, two runs at a time on a shared machine) | about 3 CPU-hours, from `make mdac` |
+| mdac | 32 (8 samples), not in the sign-off run | 236 to 350 s (`signoff sim`, eight runs at a time) | about 2.6 CPU-hours, from `make mdac` |
 | model, flow | 16 and 1 | not built | |
 
-The mdac bench costs 253 to 514 s a run against the 180 s that would let its 32 runs join the sign-off run, so it runs from `make mdac` and not in CI, and that cost and the settle bench's 113 to 130 s against 120 s stand in signoff/pending.
+The mdac bench costs 236 to 350 s a run against the 180 s that would let its 32 runs join the sign-off run, so it runs from `make mdac` and not in CI, and that cost stands in signoff/pending.
 
-The whole `bash .ci/run` on a fresh clone of commit ad589f4 with an empty HOME, with the shared folder beside it as in CI, took 2044 s of wall time (34.1 minutes) and 243.4 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores with nothing else running, exit 0, SIGNOFF OPEN. The conversions of that run cost 51 to 65 s each (trim and dc runs over their conversions), against 37 to 48 s in the run of commit f56841b, with the op-amp of design notes section 1 item 33 and this machine's speed both changed; the second conversion of `make` took 50.9 s on the earlier op-amp and 56.8 s on the present one, run side by side with four other simulations on the machine. The doubling rows are not in this run (section 4). On 2 cores the run should take about 125 minutes by its CPU time, which a 2-core machine's CI cut of 120 minutes would not hold; a 2-core run was not made.
+The whole `bash .ci/run` on a fresh clone of commit f9a0414 with an empty HOME, with the shared folder beside it as in CI, took 1488 s of wall time (24.8 minutes) and 178.5 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores with nothing else running, exit 0, SIGNOFF OPEN. The doubling rows are not in this run (section 4). On 2 cores the run should take about 90 minutes by its CPU time; a 2-core run was not made.

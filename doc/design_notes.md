@@ -34,7 +34,7 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 24. **Comparator latch settled in its other state by a long step.** With looser truncation tolerances the lower comparator's settled StrongARM latch went from oa 1.80 V, ob 0.03 V to 0.28 V, 1.70 V in one 0.90 ns step about 16 ns into the strobe, with vout 254 mV from the threshold. A retry after a rejected step restarts Newton from a point where the latch is in reset, and with its tail conducting the latch has two solutions there. A NOR of sa and sb now opens a series switch under the tail once a side has decided, so the settled latch only holds charge until the reset. It costs 2% more Newton iterations at the default settings, the decision at 1 mV takes 2.48 ns for 2.35 ns at tt and 4.21 ns for 4.00 ns at ss_cold, and the kickback on 20 kOhm fell from 490 to 403 mV at tt (comparator bench). At reltol 2e-3 the upper comparator still flipped this way, because the NOR reopened the tail, so that setting stays out.
 25. **Doubling error through C1 above the limit.** The mdac bench gives 0.046 to 0.097% through C1 at ff_hot over its eight mismatch samples, against 0.07%, and 0.069% there without mismatch, while C2 stays below 0.023%. The worst figure comes every time from the region of C1's second A transfers. Their two points carry offsets about 0.1 mV apart, which over the 0.1 V between the points reads as a slope error, so the offset of a transfer seems to depend on the phases before it. The cause is not found (make mdac runs on the clock generator before the change of item 22).
 26. **C1 rejoining the summing node in the A to B gap.** After the change of item 22 each B transfer at tt added 0.6 to 9.0 mV to the residue, depending on the residue, against about 3.6 mV for an A transfer, and the mdac bench read 0.7 to 3.3% through C2 at tt and up to 3.4% at ff_hot (`make mdac` at tt and ff_hot with eight samples), where it had read under 0.023% before. The retimed phase_a now falls in the gap 0.5 ns before phase_b rises, and c1x = !b & !c1v & !(a & !en_e) closed for those 0.5 ns, so C1's switch put its channel charge on the summing node just before the B transfer. Before the change phase_a fell 4 ns after phase_b rose, by the slowness of item 22. c1x now also stays open while the raw sel_b is high in the gap, which can only open it earlier.
-27. **Auto-zero switch leaking at ff and low supply.** At ff, 1.62 V and 125 C with low passives (make crossings) the settle bench gives 988 ns: the PMOS half of the auto-zero switch has its gate at vdd only 0.32 V above vout at 1.30 V and leaks 1.2 nA into the summing node, so the residue ramps at about 1.2 mV/us through the phase. A T-switch of 4/8 and 8/16 um pairs with its midpoint clamped to vcm removes the ramp and keeps 66.5 deg in the sampling loop, but moves the residue by -8 mV and is not in the circuit (doc/crossings.md, section 3.1; signoff/pending).
+27. **Auto-zero switch leaking at ff and low supply.** At ff, 1.62 V and 125 C with low passives (make crossings) the settle bench gives 988 ns: the PMOS half of the auto-zero switch has its gate at vdd only 0.32 V above vout at 1.30 V and leaks 1.2 nA into the summing node, so the residue ramps at about 1.2 mV/us through the phase. A T-switch of 4/8 and 8/16 um pairs with its midpoint clamped to vcm removes the ramp and keeps 66.5 deg in the sampling loop, but with both pairs opening together it moved the residue by -8 mV. Item 36 opens the outer pair after the inner one and takes the T-switch into the circuit.
 28. **Output-stage load near saturation at ff and low supply.** At the same crossing the op-amp's gain falls to 84.9 dB at code -16 with the output at 1.30 V, because the output stage's PMOS load sits 92 mV above its saturation voltage. Not fixed (doc/crossings.md, section 3.2; signoff/pending).
 
 29. **Comparator decision turned over after the tail cut-off.** With ngspice's truncation tolerance at 3 and a 20 ns step limit (section 3 item 9), the trim search of ff_hot sample 3 converted at trim code -4 to code 128 instead of 125. D2 was wrong: the upper comparator decided correctly 5.7 ns into the strobe with vout 140.6 mV below th_hi, its tail cut off, and its n side (da, db, tail, tsrc, ob) floating at 0.246 V. About 11 ns into the strobe one step of 0.57 ns came back with oa at 0.85 V and ob at 1.07 V, which reopened the tail through the NOR of item 24, and the latch settled in its other state while the strobe was still high. oa's charge can drain into the floating tail nodes, so the cut-off latch still had two solutions. The SR latch now follows two keep nodes, which the reset precharges and which sa or sb can discharge only while the other one is still high, so only the first decision of a strobe reaches q (10 MOS more in each comparator). With the same settings that search now converts at code -4 to 125 with the digits of trtol 1 and the last residue within 0.1 mV, and ends on trim code 0 as with trtol 1 (scratch session of ff process, low passives, 1.8 V, 27 C, mismatch sample 3). The comparator bench at tt, ss_cold and ff_hot keeps its offsets within 0.001 mV; the decision at 1 mV takes up to 0.07 ns longer, the supply rises from 1.92 to 2.19 uA at tt, and the kickback on 20 kOhm is 378 mV at tt (403 mV before).
