@@ -96,11 +96,11 @@ One planted circuit fault runs in the sign-off run: tests/faults/ladder_unit_nod
 | ss_hot | 0.0239% | sample 2, code 0, region 0 | 0.0212% | sample 2, code +15, region 0 |
 | ff_hot | 0.0234% | sample 2, code +15, region 0 | 0.0330% | sample 2, code 0, region +1 |
 
-`make far-trim` runs the tester search at tt with every conversion's input moved by 11 LSB either way, so that the converter stands for a die that reads 11 LSB high or low, and then brackets the trimmed transition with three more conversions (run on commit 477656d). For +11 LSB the search set code -14 in five conversions and the transition lies +0.288 LSB (+-0.062) from the ideal; for -11 LSB it set code +13 and the transition lies -0.340 LSB (+-0.113) from it. Both end inside the trim range within half a step.
+`make far-trim` runs the tester search at tt with every conversion's input moved by 11 LSB either way, so that the converter stands for a die that reads 11 LSB high or low, and then brackets the trimmed transition with three more conversions (run on commit be7d7bf, with the T-switch). For -11 LSB the search set code +13 in five conversions and the transition lies -0.375 LSB (+-0.125) from the ideal, which passes the target's bar of half a step (0.4 LSB). For +11 LSB it set code -15 in six conversions and the transition lies -0.447 LSB (+-0.125) from it, outside that bar by the bracket's centre and inside it within the bracket's uncertainty, so the target fails and the case stands in signoff/pending (far_trim). Both end inside the trim range and far inside the +-1.5 LSB of offset_trimmed.
 
 `make crossings` runs each block's shortest bench at four crossings outside the locked corners, and the mdac and settle benches at every crossing of supply and temperature with tt, ss and ff transistors, without mismatch. doc/crossings.md records the results of commit f9a0414, in which every row is met: doubling at most 0.0194% through C1 and 0.0246% through C2, and settling at most 536.8 ns.
 
-`make reset-check` (reset and over-range on transistors at tt, every block as its schematic, one transient of 93.4 us, 254 s of CPU, run on commit f4627cc, whose circuits and session are those of this tree) passes all 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversions after the inputs above VRH and below VRL.
+`make reset-check` (reset and over-range on transistors at tt, every block as its schematic, one transient of 93.4 us, 344 s of CPU, run on commit be7d7bf) passes all 11 checks: power-up reset, strobe times, the three clean conversions, the mid-conversion reset, 255 above VRH, 0 below VRL, the restart and the conversions after the inputs above VRH and below VRL.
 
 ## 5 Use
 

@@ -46,7 +46,7 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 34. **Trim step read at an assumed weight.** The trimdac bench scaled its DC sweep of the op-amp offset by 63/128, while the trim bench measured the offset's weight at the input as 0.4977 to 0.4993, because the sampling capacitors' top-plate junctions and wiring add charge from vcm in every carried transfer (item 23). The bench now runs a short transient of the core, clock generator, ladder, bias and sub-DAC through S F A B A at trim codes -8, 0 and +8, reads the auto-zero level and the residues at the end of the offset-free and the first carried A phase, takes the input shift as (21 r4 - 20 r2)/128, prints the slope of that shift over the auto-zero level as weight and scales the sweep by it. Over four samples at every corner the weight is 0.4970 to 0.5001, and trim_step reads 0.8042 LSB at tt in sample 1 with three of 16 runs above 0.8 LSB (trim_range 12.119 to 12.301 LSB), so trim_step stands in signoff/pending. The row trim_levels holds 0.8 LSB at the largest weight, 6.248 mV. The run costs about 60 s of CPU against 13 to 38 s before, because each of the 32 operating points of the sweep needs about 700 Newton iterations under gmin stepping (signoff sim trimdac, schematic).
 35. **Repairs tried on the schematic and not taken.** Three changes were simulated and not merged, because each broke another row or the CI budget. (a) Trim step: a string of 324 units (tap step 6.16 mV), fine units of sixteen resistors and input and auxiliary pairs of four times their area (w=16 l=2, degeneration w=2.85 l=41.62) brought trim_step to 0.7844 to 0.7990 LSB and trim_range to 12.082 to 12.167 LSB over four samples at every corner, but settling at ss_hot became 621 ns, the circuit grew from 3936 to 4812 equations, a trimdac run took 216 s and a trim run 696 s for 8 conversions. With a 15 pF vcm filter and the op-amp of item 33 the same pairs settled in 562.3 ns at ss_hot. (b) Auto-zero leakage: a 4 um LVT NMOS with a 28/0.9 um LVT PMOS and a half-size dummy on x leaked at most 26 pA into x over 0.3 to 1.3 V out at ff, 1.62 V, 125 C (1.33 nA before), kept the sampling loop at 62.3 deg at ss_cold_low_rc and moved the residue by +1.5 to -3.6 mV, and the settle bench at that crossing gave 806 ns because the held residue leaves vout at 1.40 V, where the switch still leaks 0.6 nA. The added capacitance on x lowered the offset weight to 0.485 at ff_hot, so trim_range fell to 11.84 LSB there, and one ss_cold sample read a weight of 0.36. (c) vcm filter of 6.25 kOhm and 15 pF: the same time constant with half the kick, settling at ss_hot 501.4 ns (signoff sim settle, with the switch of (b)). None of these was run with the trim and dc benches together, and none is in the circuit. The ss_cold weight of 0.36 in (b) was an error of the bench's integration (section 3 item 12), not of the switch; item 36 mends the leak with a T-switch instead.
 
-36. **Auto-zero switch leaking into the summing node.** At ff, 1.62 V and 125 C with low passives (crossing ff_hot_1v62), the mdac bench without mismatch read 0.184% through C1 and 0.215% through C2, both in region +1 at code 0, where every other region read 0.019% or less, and the settle bench read 988 ns. The PMOS half of the single auto-zero pair (LVT, w=4 l=0.35) sat between x and vfb with its gate at vdd, only about 0.3 V above vout near 1.3 V, and leaked about 1.3 nA into x, which Cf integrated through every amplify phase. The switch is now a T-switch: an inner LVT pair of 4/8 um on x driven by az, an outer pair of 8/16 um on vfb that is closed while fbk is open, and an LVT NMOS (w=1) that holds the middle node azm at vcm while fbk is closed. The inner pair opens with the early enable as before, the outer pair about 20 ns later when fbk closes, so the outer pair's charge never reaches x, and while the switch is open the inner pair has about 0.1 V across it with its gates at the rails. The outer pair was first driven by smp, which opened it only 1 to 4 ns after the inner pair and doubled the load on smp_b beyond the 40 fF of the clockgen bench. The sizes come from the sampling loop's phase margin at ss_cold_low_rc (loop bench, schematic, outer pair on smp): 2/4 and 8/16 um gave 57.6 deg, 3/6 and 12/24 um 64.0 deg, and 4/8 and 8/16 um 66.1 deg, against 60.7 deg for the single 2/4 um pair. The committed switch gives 0.0194% (C1) and 0.0092% (C2) at ff_hot_1v62 in the mdac bench, 500.9 ns there in the settle bench (the clock glitch of README section 4), 544.5 ns at ss_hot, and 66.09 deg at ss_cold_low_rc and 70.97 deg at ss_cold in the loop bench (signoff sim, schematic, no mismatch). The larger inner pair adds charge and capacitance on x and lowers the offset weight by 0.2 to 1.0%: over four samples at every corner the trimdac bench reads weights of 0.4929 to 0.4963 for 0.4968 to 0.4984 with the single pair, trim_range 12.085 LSB at worst for 12.128 LSB, and trim_step 0.8031 LSB at worst with one of 16 runs above 0.8 LSB for 0.8047 LSB and five (the same bench with Gear, section 3 item 12). Two benches changed with the switch. In F and A the loop bench held x at its operating point through 10 GOhm from vfb; without the leaking PMOS the junction leakage of the switches on x then pulled the op-amp off its operating point at ss_hot and ff_hot_1v62, and the flip and amplify loops had no unity-gain crossing. The hold is now 100 MOhm, which leaves the margins of the single pair as they were (65.435 deg at ss_cold). In the mdac bench the new offset moved C2's region +1 at code -16 to 298.6 mV of the 300 mV that the fit needs in the first sample at tt and ss_cold, since its lowest point was the third carried transfer of a frame. That region's frame at +0.3575 V now starts at +0.335 V, whose offset-free transfer puts a point at 172.6 mV in every sample.
+36. **Auto-zero switch leaking into the summing node.** At ff, 1.62 V and 125 C with low passives (crossing ff_hot_1v62), the mdac bench without mismatch read 0.184% through C1 and 0.215% through C2, both in region +1 at code 0, where every other region read 0.019% or less, and the settle bench read 988 ns. The PMOS half of the single auto-zero pair (LVT, w=4 l=0.35) sat between x and vfb with its gate at vdd, only about 0.3 V above vout near 1.3 V, and leaked about 1.3 nA into x, which Cf integrated through every amplify phase. The switch is now a T-switch: an inner LVT pair of 4/8 um on x driven by az, an outer pair of 8/16 um on vfb that is closed while fbk is open, and an LVT NMOS (w=1) that holds the middle node azm at vcm while fbk is closed. The inner pair opens with the early enable as before, the outer pair about 20 ns later when fbk closes, so the outer pair's charge never reaches x, and while the switch is open the inner pair has about 0.1 V across it with its gates at the rails. The outer pair was first driven by smp, which opened it only 1 to 4 ns after the inner pair and doubled the load on smp_b beyond the 40 fF of the clockgen bench. The sizes come from the sampling loop's phase margin at ss_cold_low_rc (loop bench, schematic, outer pair on smp): 2/4 and 8/16 um gave 57.6 deg, 3/6 and 12/24 um 64.0 deg, and 4/8 and 8/16 um 66.1 deg, against 60.7 deg for the single 2/4 um pair. The committed switch gives 0.0194% (C1) and 0.0092% (C2) at ff_hot_1v62 in the mdac bench, 500.9 ns there in the settle bench (the clock glitch of README section 4), 544.5 ns at ss_hot, and 66.09 deg at ss_cold_low_rc and 70.97 deg at ss_cold in the loop bench (signoff sim, schematic, no mismatch). The larger inner pair adds charge and capacitance on x and lowers the offset weight by 0.2 to 1.0%: over four samples at every corner the trimdac bench reads weights of 0.4929 to 0.4963 for 0.4968 to 0.4984 with the single pair, trim_range 12.085 LSB at worst for 12.128 LSB, and trim_step 0.8031 LSB at worst with one of 16 runs above 0.8 LSB for 0.8047 LSB and five (the same bench with Gear, section 3 item 12). Two benches changed with the switch. In F and A the loop bench held x at its operating point through 10 GOhm from vfb; without the leaking PMOS the junction leakage of the switches on x then pulled the op-amp off its operating point at ss_hot and ff_hot_1v62, and the flip and amplify loops had no unity-gain crossing. The hold is now 100 MOhm, which leaves the margins of the single pair as they were (65.435 deg at ss_cold). In the mdac bench the new offset moved C2's region +1 at code -16 to 298.6 mV of the 300 mV that the fit needs in the first sample at tt and ss_cold, since its lowest point was the third carried transfer of a frame. That region's frame at +0.3575 V now starts at +0.335 V, whose offset-free transfer puts a point at 172.6 mV in every sample. The switch's own charge moved the untrimmed offset to -1.165 to +0.337 LSB over the sign-off run's 16 runs (-0.919 to +0.305 LSB before), and `make far-trim` for a die that reads 11 LSB high now ends on trim code -15 with the transition -0.447 LSB (+-0.125) from the ideal, outside the target's 0.4 LSB (signoff/pending, far_trim).
 
 ## 2 Logic and simulation
 
