@@ -48,6 +48,8 @@ Each entry below is a failure that a simulation showed, its cause and the fix th
 
 36. **Auto-zero switch leaking into the summing node.** At ff, 1.62 V and 125 C with low passives (crossing ff_hot_1v62), the mdac bench without mismatch read 0.184% through C1 and 0.215% through C2, both in region +1 at code 0, where every other region read 0.019% or less, and the settle bench read 988 ns. The PMOS half of the single auto-zero pair (LVT, w=4 l=0.35) sat between x and vfb with its gate at vdd, only about 0.3 V above vout near 1.3 V, and leaked about 1.3 nA into x, which Cf integrated through every amplify phase. The switch is now a T-switch: an inner LVT pair of 4/8 um on x driven by az, an outer pair of 8/16 um on vfb that is closed while fbk is open, and an LVT NMOS (w=1) that holds the middle node azm at vcm while fbk is closed. The inner pair opens with the early enable as before, the outer pair about 20 ns later when fbk closes, so the outer pair's charge never reaches x, and while the switch is open the inner pair has about 0.1 V across it with its gates at the rails. The outer pair was first driven by smp, which opened it only 1 to 4 ns after the inner pair and doubled the load on smp_b beyond the 40 fF of the clockgen bench. The sizes come from the sampling loop's phase margin at ss_cold_low_rc (loop bench, schematic, outer pair on smp): 2/4 and 8/16 um gave 57.6 deg, 3/6 and 12/24 um 64.0 deg, and 4/8 and 8/16 um 66.1 deg, against 60.7 deg for the single 2/4 um pair. The committed switch gives 0.0194% (C1) and 0.0092% (C2) at ff_hot_1v62 in the mdac bench, 500.9 ns there in the settle bench (the clock glitch of README section 4), 544.5 ns at ss_hot, and 66.09 deg at ss_cold_low_rc and 70.97 deg at ss_cold in the loop bench (signoff sim, schematic, no mismatch). The larger inner pair adds charge and capacitance on x and lowers the offset weight by 0.2 to 1.0%: over four samples at every corner the trimdac bench reads weights of 0.4929 to 0.4963 for 0.4968 to 0.4984 with the single pair, trim_range 12.085 LSB at worst for 12.128 LSB, and trim_step 0.8031 LSB at worst with one of 16 runs above 0.8 LSB for 0.8047 LSB and five (the same bench with Gear, section 3 item 12). Two benches changed with the switch. In F and A the loop bench held x at its operating point through 10 GOhm from vfb; without the leaking PMOS the junction leakage of the switches on x then pulled the op-amp off its operating point at ss_hot and ff_hot_1v62, and the flip and amplify loops had no unity-gain crossing. The hold is now 100 MOhm, which leaves the margins of the single pair as they were (65.435 deg at ss_cold). In the mdac bench the new offset moved C2's region +1 at code -16 to 298.6 mV of the 300 mV that the fit needs in the first sample at tt and ss_cold, since its lowest point was the third carried transfer of a frame. That region's frame at +0.3575 V now starts at +0.335 V, whose offset-free transfer puts a point at 172.6 mV in every sample. The switch's own charge moved the untrimmed offset to -1.165 to +0.337 LSB over the sign-off run's 16 runs (-0.919 to +0.305 LSB before), and `make far-trim` for a die that reads 11 LSB high now ends on trim code -15 with the transition -0.447 LSB (+-0.125) from the ideal, outside the target's 0.4 LSB (signoff/pending, far_trim).
 
+37. **vin driven from a high source impedance.** At tt, untrimmed, with 47 kOhm and 10 pF at the pin, inputs alternating between 0.307 V and 1.291 V converted to 250, 6 and 251, where the ideal codes of the source voltages are 253, 1 and 253, because the pin had not reached the source voltage when the sampling phase ended. Through 100 ohm with 10 pF the same inputs convert within 1 LSB. Every bench drives vin through 100 ohm with 10 pF, and README section 2 now gives that drive for the pin. A higher source impedance has not been characterised.
+
 ## 2 Logic and simulation
 
 1. **Redirection inside .control.** In an ngspice `let` expression, `>` redirects the output to a file. Comparisons in control blocks use `gt` and `lt`.
