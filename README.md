@@ -147,4 +147,4 @@ The following table gives the cost of each bench in the sign-off run of commit f
 
 The mdac bench costs 236 to 350 s a run against the 180 s that would let its 32 runs join the sign-off run, so it runs from `make mdac` and not in CI, and that cost stands in signoff/pending.
 
-The whole `bash .ci/run` on a fresh clone of commit f9a0414 with an empty HOME, with the shared folder beside it as in CI, took 1488 s of wall time (24.8 minutes) and 178.5 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores with nothing else running, exit 0, SIGNOFF OPEN. The doubling rows are not in this run (section 4). On 2 cores the run should take about 90 minutes by its CPU time; a 2-core run was not made.
+The whole `bash .ci/run` on a fresh clone of commit f9a0414 with an empty HOME, with the shared folder beside it as in CI, took 1488 s of wall time (24.8 minutes) and 178.5 CPU-minutes (user and system time of the run and its children) on this machine's 8 cores with nothing else running, exit 0, SIGNOFF OPEN. A second fresh-clone run of commit 3111d07, whose circuits and benches are those of f9a0414, took 1646 s (27.4 minutes) and 195.4 CPU-minutes with the same verdict and the same figures. The doubling rows are not in either run (section 4): the mdac bench's 32 runs would add about 160 CPU-minutes, about 45 minutes of wall time in all, so it stays in `make mdac` and the rows stay in signoff/pending. On 2 cores the run should take about 90 minutes by its CPU time; a 2-core run was not made.
